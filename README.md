@@ -1,0 +1,70 @@
+# Celhys
+
+Celhys is a hysteretic (pulse-frequency) buck converter macro on SKY130. It takes a harvester's storage capacitor
+at 2.5 to 4.5 V down to a trimmed 1.800 V rail for a sensor node's radio, from -20 to 85 C, and idles at a few
+microamps. Each packet is one triangle of inductor current with a peak near 100 mA; the loop fires packets while
+VOUT is below its threshold and sleeps otherwise. The control runs on 5 V devices from VIN, so the converter
+cold-starts from VIN alone, with an on-chip bootstrapped NMOS high side.
+
+## What sets it apart
+
+- **Constant peak current at any VIN.** The one-shot sets the on-time to K/(VIN - VOUT) with K = L x Ipk =
+  1.0 uV.s: a current (VIN - VOUT)/R into a MIM capacitor, started when SW is sensed high. Every packet then carries
+  about the same peak current from 2.5 to 4.5 V (regulate, tt: 81 mA at 2.5 V, 90 mA at 3.3 V, 94 mA at 4.5 V),
+  so ripple and efficiency hold across the storage capacitor's range with no current sensor in the power path.
+- **Packet-only power for the fast blocks.** The one-shot and the zero-current comparator draw current only inside
+  a packet (enabled with it, each with a local fast bias); in idle only the bias, the comparator, the divider and
+  the receivers draw, whatever the load.
+
+## Block diagram
+
+```
+ VIN (2.5-4.5 V) ---+-------------+----------------+----------------------------+
+                    |             |                |                            |
+                 +------+ nb   +-----------+ hs_on          +---------------------+  SW  10 uH, 1.57 Ohm
+                 | bias |----->| sequencer |--------------->| powerstage          |--o--/\/\/--+-- VOUT
+                 +------+ready |  VIN-     | ls_on, pre     | shifter, HS/LS      |  |         |
+                              |  domain   |--------------->| drivers, C_boot,    |  +-[AR]----+   4.7 uF
+ VREF --->+------------+ cmpd |  logic,   | ar_on          | refresh, anti-ring  |   (anti-ring) 20 mOhm
+ (1.2 V)  | comparator |----->|  armed    |--------------->| HS + LS g5v0d10v5   |            |
+ FB ----->+------------+      |  latch,   | os_en  +---------+ ton   (swh: SW high)          |
+   ^                          |  TEST and |------->| oneshot |-----> sequencer   <- VIN, VOUT |
+ +---------+ code (gated)     |  TRIM     | zcd_en +-----+   zc                               |
+ | divider |<-----------------|  receivers|------->| zcd |-----> sequencer     <- SW        |
+ +---------+                  +-----------+        +-----+                                  |
+   ^ VOUT ------------------------------------------------------------------------------------+
+ TRIM[4:0], TEST (1.8 V logic) -> sequencer;  sequencer -> CMP (1.8 V logic, supplied from VOUT)
+```
+
+The seven leaves are xschem schematics in xschem/ (bias, comparator, divider, oneshot, zcd, powerstage,
+sequencer); the top level is hand-written SPICE, spice/celhys.spice, with estimated metal resistance on the power
+nets and estimated wire capacitance on the small nets. The trim logic is rtl/trim_fsm.sv, run inside ngspice
+through d_cosim. Design notes, with each design failure met and its fix, are in doc/design-notes.md; the design
+review's findings and where they stand are in doc/review.md.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands, from the project's root:
+
+    make sim-typ     # the whole converter at tt, VIN 3.3 V, 1 mA: prints mean VOUT, ripple and efficiency
+    make test        # what CI runs: netlists, logic, measurement tests, then signoff run on signoff/*.toml
+
+More targets: `make trim CORNER=ss TEMP=-20 SEED=3` (the production trim on transistors: code and residual error;
+an unknown corner fails and lists the corners), `make corners` (every bench at every corner), `make mc` (the trim
+on five fixed mismatch seeds at each corner), `make blocks` (each leaf's own bench at tt).
+
+Tools: ngspice 45 (with XSPICE and d_cosim), xschem, Icarus Verilog (iverilog, and ivlng for d_cosim), Python 3
+with numpy, GNU make, and `signoff`, the sign-off command installed on the design machine (`signoff help`). The
+SKY130 kit sky130A must be under $PDK_ROOT. `.ci/run` installs what it can from the distribution and runs
+`make test`.
+
+## Sign-off
+
+`signoff run signoff/celhys.toml` judges every row of the specification at every corner. Its last line is the
+verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, each with its figure or reason: rows not met yet, and parts of the specification not built yet.
+SIGNOFF FAIL means a failure that is not listed.

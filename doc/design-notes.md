@@ -1,0 +1,143 @@
+# Celhys design notes
+
+Each design failure met while building the circuit, with its cause and its fix. Figures are from the run named
+beside them (a leaf's own bench in benches/blocks/, or a bench of signoff/celhys.toml run with
+`signoff sim signoff/celhys.toml BENCH --corner CORNER`), on the schematic netlists.
+
+## Leaves
+
+**bias: `ready` high at low VIN.** During a fast VIN ramp the output inverters followed VIN before the core's
+current was up, so `ready` rose at about 1 V. Cause: the detector's internal nodes had no defined start and coupled
+up with VIN. Fix: MIM capacitors that hold the detector's gate low and its inverter's input at VIN while VIN ramps
+(CB, CG, CR), so `ready` waits for the current. Now `ready` rises at VIN 2.27 V (10 us ramp) and 2.04 V (1 ms ramp)
+at tt; iref 100.9 nA (benches/bias_start.sp).
+
+**divider: false operating point in `.dc`.** A `.dc` sweep of VOUT put FB at hundreds of volts at some codes.
+Cause: the kit's res_xhigh_po is a behavioural resistor whose voltage term admits a second, wrong solution. Fix in
+the leaf bench: step the gate voltages of the code switches linearly instead of jumping them.
+
+**divider: res_xhigh_po turns negative in the whole converter.** In the whole circuit at VIN 4.5 V (tt), FB ran to
+840 V within 20 ns of an HS turn-on and stayed there; the divider then pushed about 4 mA into VOUT, the comparator
+read "high" for good and VOUT rose with no packets. At 2.5 V the same happened after a few crossings. Cause: the
+kit's res_xhigh_po body is R (1 - bp2 + bp2 sqrt(1 + (bq2 Efac V)^2)) with bp2 = -0.1228, which turns negative
+above about 50 V across a short unit (2 kV across RF); a Newton step at the SW edge lands there and the negative
+branch holds itself. Fix: the divider in res_high_po (a linear model), each segment's length chosen to keep its
+resistance at tt (unit 38.32 um, RT 1313.68 um, RF 2302.12 um); the leaf bench gives the same trips (code 16:
+1.80001 V, offset +0.367%, LSB 0.249%, 0.996 uA). The bias keeps its R1 in res_xhigh_po: it carries 90 mV.
+
+**comparator: too slow.** The first cut took 415 ns at 10 mV overdrive. Cause: the tail of one unit current left
+the output nodes slewing. Fix: tail of 8 units; 130 ns at tt, 209 ns at ss_cold (limit 0.2 us there is still open).
+
+**comparator: hysteresis lost.** With W=1 loads the cross-coupled pair did not overcome the diode loads, so the
+hysteresis was under 1 mV. Fix: diode loads W=2, cross-coupled W=2.4 (L=1); 5.1 mV at FB at tt.
+
+**oneshot: on-time spread and start-up peak.** A plain mirror from the 100 nA bias settled in microseconds after
+`os_en` (R9), and the first packet at start-up peaked at 248 mA at ss_cold. Cause: the local bias started from
+zero; the ramp current was set by a device Vth. Fix: a replica-biased local current source enabled with the packet,
+and the ramp current (VIN - VOUT)/R in res_high_po. A start-up resistor that could stay off was replaced so the
+local bias cannot stick at zero.
+
+**zcd: late decision.** The first cut's internal pole added 100 ns of delay. Fix: L=0.5 in the gain stage; 44 ns,
+-5.7 mV threshold, 67 ns of blanking after LS turn-on, 12 uA while enabled at tt.
+
+**powerstage: model bins and dead time.** The kit's 5 V models are binned to W <= 1000 per finger group, so the
+switches are W=1000 nf=100 with mult=4 (R_on 0.6 Ohm at tt, 3.3 V). Dead time by sensing the other gate through
+RC delays (res_high_po and MIM), 9 ns at tt; the anti-ring switch is a 1.2 kOhm PMOS; `swh` tells the one-shot
+when SW is high, from a replica current; a BOOT-SW UVLO divider clamps the HS gate below about 1.5 V (R5);
+the refresh switch is held by a latch set while the LS conducts and reset when it turns off, so C_boot keeps its
+charge in idle.
+
+## Whole circuit
+
+**ngspice is blind to case.** Nets named P and pb, cmp and CMP were shorted together. Fix: no two nets differ
+only by case (pk/pkb in the sequencer; the comparator's VIN-level output is cmpd, CMP the 1.8 V pin).
+
+**A subcircuit port named GND is the global ground.** So the ground return's metal cannot be a resistor between
+GND pins; it is lumped into the VIN and SW metal estimates of spice/celhys.spice.
+
+**Storage capacitor started at the wrong sign.** VIN collapsed at t=0 in the first closed-loop run. Cause: the
+`.ic` set the ESR node rather than the capacitor's top. Fix: `.ic` of the top at VIN and of the ESR node at 0.
+
+**C_boot drained into VIN after a precharge.** In regulate at tt (20 ns step), the first packet's HS stayed off
+for 13 us: BOOT-SW fell from 2.9 V to 1 V within 0.5 us of HS turn-on and the UVLO held the gate. Cause: the
+precharge leaves the inductor current at about -22 mA, so SW flies to VIN plus a diode the moment the LS turns
+off; the refresh latch's reset (an NMOS to SW) then has no gate drive and the refresh PMOS stays on, joining BOOT
+(then above VIN) to VIN. Fix: the refresh PMOS gate is NAND(rxb, hsqb) in the BOOT domain, so it is off whenever
+the HS latch is set.
+
+**HS latch flipped by the SW edge.** With the refresh fixed, a later precharged packet at tt turned its HS off
+within 10 ns, as SW rose 0.7 V in 3 ns. Cause: hsq carries more ground-referenced drain capacitance (Mrst, Mhold)
+than hsqb, so a fast SW edge pulled hsq below the latch's trip. Fix: 52 fF MIM from each latch node to SW, about
+ten times that capacitance; no flip since in regulate at tt, 2.5 V and 4.5 V.
+
+**The operating point and the behavioural resistor.** Under signoff, the first Newton step of the operating point
+overflowed in a res_xhigh_po element ("out of range for ^"), which voids a run; at 4.5 V the operating point put
+FB at 1566 V and the comparator never fired. Fix in the closed-loop decks: `.option noopiter` (start with gmin
+stepping) and FB in the `.ic` of the settled state; the divider's change above removed the cause there.
+
+**Latches set by the integrator, not the circuit.** At VIN 4.5 V (tt) the packet latch set and reset within
+10-20 ns with neither of its inputs active, and pre, pk and cmpd alternated by several volts from one time point to
+the next. Cause: the trapezoidal rule rings from point to point on the stiff logic nodes at the SW edges. Fix:
+`.option method=gear` in the closed-loop decks; the three VIN at tt then regulate (1.8041, 1.8040, 1.8029 V).
+
+**A fixed run length missed the fifth crossing.** The crossing period runs from about 60 us (3.3 V, tt) to over
+120 us (2.5 V, ss_cold, two packets a crossing), so a fixed 400 us, or one scaled from the packet's charge, ended
+before the window did at some VIN. Fix: a bench-side counter (XSPICE toggle flip-flops on the comparator's output)
+and `stop when` after the fifth crossing, with 1.5 ms as a ceiling only.
+
+**Extra packets at VIN 2.5 V, ss_cold (ripple 91 mV).** After the comparator had flipped back, the sequencer
+ran four more precharged packets in one crossing. Cause: a self-ending zero-crossing pulse. With zcd_en =
+pk AND off, zc reset the packet latch, which disabled the ZCD, which ended zc; at 2.5 V and -20 C the NOR
+pull-up of pkb (two PMOS in series) was slower than that loop, so pk bounced back high while `off` and `stale`
+had already moved: a precharge and a new ON phase followed with cmp low. Fix: the OFF latch is cleared by the
+blanking's end (os_en falling) instead of by pkb, and zcd_en = off, so the ZCD and zc stay on until the packet
+latch has settled.
+
+## Trim
+
+**A `.dc` sweep of the whole macro is slow and unsure.** In TEST mode, every point of a `.dc` sweep of VOUT fell
+back to gmin stepping (about 3 s a point; some points failed true gmin stepping too): the latches of the
+sequencer and the power stage leave the DC solution ill-posed. Fix: the ideal code comes from a transient sweep on
+the same sample: FB at every code with VOUT at 1.800 V, and the falling trip at code 16 from a slow ramp of VOUT
+(0.5 mV/us), scaled to every code by the FB ratios. This departs from the plan's `.dc` sweep and is listed.
+
+**A false "false operating point".** The check that FB follows its ratio failed on one mismatch sample. Cause: the
+comparator's flip kicks FB by 2.3 mV for under 0.5 us. Fix: the ratio is checked only above the trip.
+
+**FB not settled at ff_hot.** The per-code FB readings were not monotonic in the code. Cause: at VIN 4.5 V the TRIM
+receivers (about 50 nA loads) take over 2 us to swing. Fix: 8 us per code with a settling check, and the logic's
+code-0 phase from 4 to 8 clocks.
+
+**CMP rang from point to point.** After the comparator's flip the CMP pin alternated between 1.787 and 1.841 V from
+one time point to the next: the trapezoidal rule again. Fix: `.option method=gear` in the trim decks.
+
+**HS stuck on after a zero-width request (VIN 4.5 V, ss_cold).** VOUT rose to VIN within 100 us. Cause: two
+faults met. The sequencer set its packet latch at the blanking's end while zc (the latch's reset, now held on
+through blanking) was still high, which left a zero-width pulse on hs_on; and the power stage's set pulse fired
+on any rising edge of the request, while its reset pulse comes from the RC-delayed request (about 7 ns) and so
+needs the request to last longer than that. The HS latch was set, never reset, and nothing asked for another
+packet. Fixes: the sequencer sets its packet latch only when free (os_en and rp both low); the power stage's set
+takes the same RC-delayed request as the reset (hs_ond), so a request shorter than the RC sets nothing and a
+longer one always gets its reset. The power stage's own bench still passes (two packets, UVLO start-up, idle
+1.9 nA).
+
+## Arming
+
+**`armed` survived a collapse of VOUT (second review of the plan, case 1).** `armed` was cleared only by `ready`,
+that is by VIN. With VIN up and VOUT pulled below the chip's 1.6 V POR, the waking logic drives TEST and code 31,
+and an armed sequencer obeys: packets stop whenever TEST reads high. Fix: a VOUT detector, the comparator leaf
+again on a tap of the divider (11.7% of the top leg above FB) against VREF, trips at 1.65 V (code 0), 1.70 V
+(code 16) and 1.76 V (code 31); its output clears `armed` with `ready`. It adds one comparator's current to the
+idle draw (about 0.8 uA at tt). benches/collapse.sp pulls VOUT down with 300 mA for 20 us at VIN 3.3 V and checks
+that VOUT returns to its set point (row restart_after_collapse).
+
+## Start-up
+
+**A 424 mA peak into the VIN pin at start-up (open).** In the startup bench at tt the VIN pin draws 424 mA for a
+moment, 3.4 us after `armed` rises, while the inductor peaks at 163 mA; the regulate bench peaks at 93 mA. The
+cause is not known yet (a refresh inrush into C_boot on the first precharge after arming, or an HS/LS overlap);
+no row fails on it. Listed in signoff/pending.
+
+**The first packets at start-up peak high.** The first packet at VIN 2.1 V peaks at 165 mA (on-time 900 ns
+against K/(VIN - VOUT) = 476 ns), the next ones 150 down to 109 mA: the one-shot's local bias is not settled in
+the first packets after `ready`. Start-up still meets its rows at tt (settle 0.009%, peak 1.8125 V).
