@@ -75,6 +75,7 @@ T_RAMP_END = T_RAMP + (V_TOP - V_BOTTOM) / RAMP
 T_SWEEP_STOP = T_RAMP_END + 1e-6
 FB_NAMES = [f"fb_c{k:02d}" for k in range(NCODES)] + ["fb_hi", "fb_lo"]
 FB_EARLY = [f"{name}_early" for name in FB_NAMES]
+SHEET_OHMS = {"sky130_fd_pr__res_xhigh_po": 2000.0, "sky130_fd_pr__res_high_po": 325.0}   # body, Ohm/sq
 R_SWITCH_ON = 2e3        # divider switch, on, for the starting guess only
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # lines of an ngspice log that make its results worthless (signoff's list, plus an .ic or .nodeset on a node that
@@ -243,8 +244,8 @@ def divider_guess(netlist_text, code, test, vout):
         raise TrimError("the netlist holds no divider subcircuit")
     lines = match[1].replace("\n+", " ").split("\n")
     ports = lines[0].split()
-    if [port.lower() for port in ports] != ["vout", "fb", "gnd", "t0", "t1", "t2", "t3", "t4", "tst"]:
-        raise TrimError(f"the divider's ports are {ports}, not VOUT FB GND t0..t4 tst")
+    if [port.lower() for port in ports] != ["vout", "fb", "tap", "gnd", "t0", "t1", "t2", "t3", "t4", "tst"]:
+        raise TrimError(f"the divider's ports are {ports}, not VOUT FB tap GND t0..t4 tst")
     on = {f"t{k}": bool(code >> k & 1) for k in range(5)} | {"tst": bool(test)}
     branches, heads = [], []
     for line in lines[1:]:
@@ -253,11 +254,11 @@ def divider_guess(netlist_text, code, test, vout):
             continue
         name, model = words[0].lower(), next((w.lower() for w in words if w.lower().startswith("sky130_fd_pr__")), "")
         params = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-        if model == "sky130_fd_pr__res_xhigh_po":
+        if model in SHEET_OHMS:         # body sheet resistance only; the heads are small beside it
             a, b = words[1].lower(), words[2].lower()
-            ohms = 2000.0 * float(params["l"]) / float(params["w"]) / float(params.get("m", 1))
+            ohms = SHEET_OHMS[model] * float(params["l"]) / float(params["w"]) / float(params.get("m", 1))
             branches.append((a, b, ohms))
-            heads.append((name, a, b))
+            heads.append((name, model, a, b))
         elif model.startswith("sky130_fd_pr__nfet"):
             drain, gate, source = (word.lower() for word in words[1:4])
             if gate not in on:
@@ -290,12 +291,15 @@ def divider_guess(netlist_text, code, test, vout):
     volts = {n: matrix[index[n]][size] / matrix[index[n]][index[n]] for n in nodes} | fixed
     guess = {}
     for n, v in volts.items():
-        if n == "fb":
-            guess["fb"] = v
+        if n in ("fb", "tap"):          # ports: the macro's nets of the same names
+            guess[n] = v
         elif n not in fixed:
             guess[f"xdiv.{n}"] = v
-    for name, a, b in heads:            # rend1 r0 t1, rend2 t2 r1: the inner ends sit by the outer ones
-        guess[f"xdiv.{name}.t1"], guess[f"xdiv.{name}.t2"] = volts[a], volts[b]
+    for name, model, a, b in heads:     # inner nodes sit by the outer ends
+        if model == "sky130_fd_pr__res_xhigh_po":       # rend1 r0 t1, rbody t1 t2, rend2 t2 r1
+            guess[f"xdiv.{name}.t1"], guess[f"xdiv.{name}.t2"] = volts[a], volts[b]
+        else:                                           # rhead r0 rb, rbody rb r1
+            guess[f"xdiv.{name}.rb"] = volts[a]
     guess["vout_s"] = vout
     return guess
 

@@ -223,8 +223,9 @@ class Figures(unittest.TestCase):
             trim.figures(values, [1.8] * 32, 6.6)
 
 
-DIVIDER = """.subckt divider VOUT FB GND t0 t1 t2 t3 t4 tst
-XRT FB VOUT GND sky130_fd_pr__res_xhigh_po w=1 l=2 mult=1 m=1
+DIVIDER = """.subckt divider VOUT FB tap GND t0 t1 t2 t3 t4 tst
+XRTB tap VOUT GND sky130_fd_pr__res_xhigh_po w=1 l=1 mult=1 m=1
+XRTA FB tap GND sky130_fd_pr__res_xhigh_po w=1 l=1 mult=1 m=1
 XRF n1 FB GND sky130_fd_pr__res_xhigh_po w=1 l=1 mult=1 m=1
 XR0 GND n1 GND sky130_fd_pr__res_xhigh_po w=1 l=1 mult=1 m=1
 XMS0 n1 t0 GND GND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5.0 nf=1
@@ -238,8 +239,16 @@ class DividerGuess(unittest.TestCase):
         guess = trim.divider_guess(DIVIDER, 0, 1, 1.8)
         self.assertAlmostEqual(guess["fb"], 0.9, places=6)
         self.assertAlmostEqual(guess["xdiv.n1"], 0.45, places=6)
-        self.assertAlmostEqual(guess["xdiv.xrt.t2"], 1.8, places=6)
+        self.assertAlmostEqual(guess["tap"], 1.35, places=6)
+        self.assertAlmostEqual(guess["xdiv.xrtb.t2"], 1.8, places=6)
         self.assertAlmostEqual(guess["xdiv.xr0.t1"], 0.0, places=6)
+
+    def test_high_po_sheet_and_inner_node(self):
+        # the same string in res_high_po: the same ratios (one sheet throughout), its inner node rb by r0
+        guess = trim.divider_guess(DIVIDER.replace("res_xhigh_po", "res_high_po"), 0, 1, 1.8)
+        self.assertAlmostEqual(guess["fb"], 0.9, places=6)
+        self.assertAlmostEqual(guess["xdiv.xrtb.rb"], 1.35, places=6)
+        self.assertNotIn("xdiv.xrtb.t1", guess)
 
     def test_code_bit_shorts_its_segment(self):
         # code 1: the 2 kOhm switch parallels XR0 (1 kOhm left): FB = VOUT x 3/7; code 2 leaves it open
