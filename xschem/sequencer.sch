@@ -380,13 +380,27 @@ C {devices/lab_pin.sym} 760 1400 0 0 {name=l909 lab=free}
 C {devices/lab_pin.sym} 840 1400 0 1 {name=l910 lab=busy}
 C {devices/lab_pin.sym} 800 1360 0 1 {name=l911 lab=VIN}
 C {devices/lab_pin.sym} 800 1440 0 1 {name=l912 lab=GND}
-T {armed clears when VOUT is low: clr = NOT ready OR vlow, where vlow is the VOUT detector (a second comparator
-on the divider's tap against VREF, trip 1.65-1.76 V by code, above the 1.6 V POR). A collapse of VOUT with VIN up
-then forces code 0 and ignores TEST until FB rises past the code-0 trip again, so the converter cold-starts
-as from VIN alone (second review, case 1); the same clr blocks arming below the detector's trip.} 1000 1440 0 0 0.15 0.15 {}
+T {armed clears when VOUT is low while TEST reads high: clr = NOT ready OR (vlow AND test_r), where vlow is the
+VOUT detector (a second comparator on the divider's tap against VREF, trip 1.65-1.76 V by code, above the 1.6 V
+POR). A collapse of VOUT with VIN up, with the waking logic driving TEST, then forces code 0 and ignores TEST
+until FB rises past the code-0 trip again, so the converter cold-starts as from VIN alone (second review, case 1).
+vlow alone must not clear it: its trip follows the code, and at codes above about 20 it lies above the code-0
+set point where `armed` sets, so arming at a high code would clear itself again (a limit cycle near 1.72 V at
+code 22, VIN 4.5 V, seen on one mismatch sample). With TEST low an armed converter regulates anyway.} 1000 1440 0 0 0.15 0.15 {}
+C {nand2_5.sym} 1400 1400 0 0 {name=xvl1}
+C {devices/lab_pin.sym} 1360 1390 0 0 {name=l922 lab=vlow}
+C {devices/lab_pin.sym} 1360 1410 0 0 {name=l923 lab=test_r}
+C {devices/lab_pin.sym} 1440 1400 0 1 {name=l924 lab=nvlt}
+C {devices/lab_pin.sym} 1400 1360 0 1 {name=l925 lab=VIN}
+C {devices/lab_pin.sym} 1400 1440 0 1 {name=l926 lab=GND}
+C {inv5.sym} 1600 1400 0 0 {name=xvl2}
+C {devices/lab_pin.sym} 1560 1400 0 0 {name=l927 lab=nvlt}
+C {devices/lab_pin.sym} 1640 1400 0 1 {name=l928 lab=vlt}
+C {devices/lab_pin.sym} 1600 1360 0 1 {name=l929 lab=VIN}
+C {devices/lab_pin.sym} 1600 1440 0 1 {name=l930 lab=GND}
 C {nor2_5.sym} 1000 1400 0 0 {name=xcl1}
 C {devices/lab_pin.sym} 960 1390 0 0 {name=l913 lab=nready}
-C {devices/lab_pin.sym} 960 1410 0 0 {name=l914 lab=vlow}
+C {devices/lab_pin.sym} 960 1410 0 0 {name=l914 lab=vlt}
 C {devices/lab_pin.sym} 1040 1400 0 1 {name=l915 lab=nclr}
 C {devices/lab_pin.sym} 1000 1360 0 1 {name=l916 lab=VIN}
 C {devices/lab_pin.sym} 1000 1440 0 1 {name=l917 lab=GND}
