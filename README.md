@@ -44,7 +44,30 @@ review's findings and where they stand are in doc/review.md.
 
 ## Results
 
-RESULTS_TABLE
+Figures on the schematic netlists (the seven xschem leaves, spice/celhys.spice with estimated metal and wire
+loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 0a67875 (2026-12-22).
+Worst over the corner's VIN where a row names two. The full table is build/signoff/celhys/spec/table.md after a
+run; what is open is in signoff/pending.
+
+| row | limit | tt | ss_cold (2.5 V, -20 C) | ff_hot (4.5 V, 85 C) |
+|---|---|---|---|---|
+| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8036 | 1.8009 | 1.8007 |
+| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 17.7 | 46.0 | 19.0 |
+| efficiency, 1 mA, 3.3 V | >= 75% | 90.9 | 88.6 | 92.1 |
+| boot_gate_rating (BOOT-SW) | <= 5.5 V | 4.54 | 4.54 | 4.53 |
+| boot_node_rating (BOOT) | <= 10.5 V | 10.36 | 10.04 | 9.65 |
+| sw_node_rating (SW) | <= 10.5 V | 5.95 | 5.57 | 5.16 |
+| quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 3.96 | - | - |
+| dip, 0.1 to 5 mA | <= 80 mV | 17.0 | 12.0 | 12.5 |
+| bias_start: iref 50 us after a 10 us / 1 ms ramp | >= 20 nA | 100.9 | 70.3 | 212.6 |
+| trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | unsettled sweep (pending) | 0 / 5 | see pending |
+| vout_trimmed, 1 mA, 2.5 and 4.5 V | 1.773-1.827 V | see pending | see pending | 1.7957 |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.016% / 1.811 V | 0.55% / 1.825 V | STARTUP_FF |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8039 | 1.8000 | COLLAPSE_FF |
+
+Diagnostics of the same run (regulate): peak inductor current 90 mA at tt 3.3 V (81 mA at 2.5 V, 93 mA at
+4.5 V), 63-66 mA at ff_hot, 90-125 mA at ss_cold; dead time 7.5-11.7 ns gate to gate; 1 to 4 packets a
+crossing. The trim places the mean 6.5-6.7 mV (the TEST offset) above the falling trip.
 
 ## Use
 

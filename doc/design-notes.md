@@ -141,3 +141,29 @@ no row fails on it. Listed in signoff/pending.
 **The first packets at start-up peak high.** The first packet at VIN 2.1 V peaks at 165 mA (on-time 900 ns
 against K/(VIN - VOUT) = 476 ns), the next ones 150 down to 109 mA: the one-shot's local bias is not settled in
 the first packets after `ready`. Start-up still meets its rows at tt (settle 0.009%, peak 1.8125 V).
+
+**The VOUT detector cleared `armed` it had just set (trimmed, VIN 4.5 V, tt, one mismatch sample at code 22).**
+The trimmed bench regulated at 1.716 V. Cause: the detector's trip follows the code (it shares the divider): 1.65 V
+at code 0 but 1.72 V at code 22 and 1.76 V at code 31, above the code-0 set point where `armed` sets; so arming at
+a high code put VOUT below the new trip at once, `armed` cleared, the code fell to 0, and the two alternated near
+1.72 V. Fix: the detector clears `armed` only while TEST reads high, the one state in which an armed sequencer
+does harm (packets stop); with TEST low an armed converter regulates whatever VOUT is. A detector whose trip does
+not move with the code needs a string of its own, which the idle budget cannot carry (quiescent 3.96 uA at tt
+against 4 uA with the detector's comparator, 2.56 uA before it).
+
+## Open after the CI run on commit 0a67875
+
+**VIN 4.5 V, tt, two of five mismatch samples lose regulation (trimmed bench).** Samples 2 and 5 (codes 9 and
+11) give a mean VOUT of 1.760 and 1.758 V with efficiency 14-18%, 125-207 mV of ripple, 14-23 packets a crossing,
+a packet ended at -295 mA and BOOT at 10.78 V. The nominal sample at 4.5 V regulates (1.8015 V, 87.9%). Not
+analysed yet: the numbers point to packets that end on a false zero crossing or an HS turn-on while the LS
+conducts. Listed.
+
+**The trim's sweep is not settled on some runs.** The trim bench's sweep deck reads FB at each code twice and
+fails when it moved between the reads: 0.67 mV at code 8 on the nominal sample at tt, and at code 16 on one ff_hot
+sample, so trim_error and trim_decisions at tt and several trimmed runs have no value. Not analysed yet. Listed.
+
+**CI time.** The whole `.ci/run` took about 70 minutes on 8 cores against the 30 aimed at: the trimmed bench's 36
+runs (each a trim and a regulate run) take about 25 minutes of wall time, and the startup bench at ff_hot over 30
+minutes on its own (about 170 packets to charge VOUT from 0 V, each resolved to nanoseconds). Closed-loop runs
+start settled and count crossings (regulate); the start-up run cannot.
