@@ -10,7 +10,8 @@ cold-starts from VIN alone, with an on-chip bootstrapped NMOS high side.
 
 - **Constant peak current at any VIN.** The one-shot sets the on-time to K/(VIN - VOUT) with K = L x Ipk =
   1.0 uV.s: a current (VIN - VOUT)/R into a MIM capacitor, started when SW is sensed high. Every packet then carries
-  about the same peak current from 2.5 to 4.5 V (regulate, tt: 81 mA at 2.5 V, 90 mA at 3.3 V, 94 mA at 4.5 V),
+  about the same peak current from 2.5 to 4.5 V (regulate, tt, in the CI run named under Results: 81 mA at
+  2.5 V, 90 mA at 3.3 V, 93 mA at 4.5 V),
   so ripple and efficiency hold across the storage capacitor's range with no current sensor in the power path.
 - **Packet-only power for the fast blocks.** The one-shot and the zero-current comparator draw current only inside
   a packet (enabled with it, each with a local fast bias); in idle only the bias, the comparator, the divider and
@@ -47,7 +48,9 @@ review's findings and where they stand are in doc/review.md.
 Figures on the schematic netlists (the seven xschem leaves, spice/celhys.spice with estimated metal and wire
 loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 0a67875 (2026-12-22).
 Worst over the corner's VIN where a row names two. The full table is build/signoff/celhys/spec/table.md after a
-run; what is open is in signoff/pending.
+run; what is open is in signoff/pending. That run ended SIGNOFF FAIL: besides the phase-3 rows it found the
+trim and trimmed rows below unmet or without a value; they were then entered in signoff/pending, and the run has
+not been repeated since. It took 62 minutes.
 
 | row | limit | tt | ss_cold (2.5 V, -20 C) | ff_hot (4.5 V, 85 C) |
 |---|---|---|---|---|
@@ -62,8 +65,8 @@ run; what is open is in signoff/pending.
 | bias_start: iref 50 us after a 10 us / 1 ms ramp | >= 20 nA | 100.9 | 70.3 | 212.6 |
 | trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | unsettled sweep (pending) | 0 / 5 | see pending |
 | vout_trimmed, 1 mA, 2.5 and 4.5 V | 1.773-1.827 V | see pending | see pending | 1.7957 |
-| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.016% / 1.811 V | 0.55% / 1.825 V | STARTUP_FF |
-| restart_after_collapse (project row) | 1.773-1.827 V | 1.8039 | 1.8000 | COLLAPSE_FF |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.016% / 1.811 V | 0.55% / 1.825 V | 0.21% / 1.808 V |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8039 | 1.8000 | 1.8006 |
 
 Diagnostics of the same run (regulate): peak inductor current 90 mA at tt 3.3 V (81 mA at 2.5 V, 93 mA at
 4.5 V), 63-66 mA at ff_hot, 90-125 mA at ss_cold; dead time 7.5-11.7 ns gate to gate; 1 to 4 packets a

@@ -163,7 +163,7 @@ conducts. Listed.
 fails when it moved between the reads: 0.67 mV at code 8 on the nominal sample at tt, and at code 16 on one ff_hot
 sample, so trim_error and trim_decisions at tt and several trimmed runs have no value. Not analysed yet. Listed.
 
-**CI time.** The whole `.ci/run` took about 70 minutes on 8 cores against the 30 aimed at: the trimmed bench's 36
+**CI time.** The whole `.ci/run` took 62 minutes on 8 cores against the 30 aimed at: the trimmed bench's 36
 runs (each a trim and a regulate run) take about 25 minutes of wall time, and the startup bench at ff_hot over 30
 minutes on its own (about 170 packets to charge VOUT from 0 V, each resolved to nanoseconds). Closed-loop runs
 start settled and count crossings (regulate); the start-up run cannot.
