@@ -76,9 +76,11 @@ bload VOUT 0 i = ({iload} + 0.15*(time > 20u)*(time < 40u))*min(max(v(VOUT), 0)/
 * gmin stepping first and Gear integration, as in the regulate bench
 .option noopiter
 .option method=gear
+* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
+.option klu
 .control
 set num_threads=1
-save VOUT xdut.xseq.armed por xdut.cmpd
+save VOUT i(lind) xdut.xseq.armed por xdut.cmpd xdut.pre xdut.boot xdut.sw_i
 tran 1n 300u 0 20n
 let vthr = vdd/2
 meas tran vout_min_v min v(VOUT)
@@ -94,5 +96,23 @@ let t_por_us = 1e6*tpor
 echo "t_por_us = $&t_por_us"
 let t_rearm_us = 1e6*trearm
 echo "t_rearm_us = $&t_rearm_us"
+* switching stress and reverse current over the whole run
+meas tran il_min min i(lind)
+let il_min_ma = 1000*il_min
+meas tran vboot_max max v(xdut.boot)
+let bsw = v(xdut.boot) - v(xdut.sw_i)
+meas tran vboot_sw_max max bsw
+meas tran vsw_max max v(xdut.sw_i)
+let pr = v(xdut.pre) gt vthr
+let cr = v(xdut.cmpd) gt vthr
+let np = length(pr)
+let precharges = mean((pr[1,np-1] - pr[0,np-2]) gt 0.5)*(np - 1)
+let crossings = mean((cr[1,np-1] - cr[0,np-2]) gt 0.5)*(np - 1)
+echo "il_min_ma = $&il_min_ma"
+echo "vboot_max = $&vboot_max"
+echo "vboot_sw_max = $&vboot_sw_max"
+echo "vsw_max = $&vsw_max"
+echo "precharges = $&precharges"
+echo "crossings = $&crossings"
 .endc
 .end

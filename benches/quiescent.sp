@@ -65,6 +65,8 @@ vms sw_r vh 0
 * gmin stepping first: a direct Newton step can overflow in the bias's res_xhigh_po (an error voids the run)
 .option noopiter
 .option method=gear
+* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
+.option klu
 .control
 set num_threads=1
 save i(vmeas) i(vmo) i(vms) i(vt0) i(vt1) i(vt2) i(vt3) i(vt4) xdut.hs_on SW

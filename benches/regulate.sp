@@ -76,9 +76,11 @@ iload VOUT 0 {iload}
 * Gear integration: with the trapezoidal rule the logic's latch nodes rang from point to point (+-4 V) at the
 * SW edges at VIN 4.5 V and set and reset the packet latch falsely.
 .option method=gear
+* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
+.option klu
 .control
 set num_threads=1
-save cnt5 VOUT VIN SW i(vmeas) i(lind) xdut.cmpd xdut.hs_on xdut.ls_on xdut.boot xdut.sw_i xdut.xps.hg xdut.xps.lsg xdut.zcd_en
+save cnt5 VOUT VIN SW i(vmeas) i(lind) xdut.cmpd xdut.hs_on xdut.ls_on xdut.pre xdut.boot xdut.sw_i xdut.xps.hg xdut.xps.lsg xdut.zcd_en
 stop when v(cnt5) > 0.5
 tran 1n $&tstop 0 20n
 let vthr = vdd/2
@@ -124,6 +126,12 @@ let w = (tt ge t1) * (tt lt t2)
 let eh = (hi[1,n-1] - hi[0,n-2]) gt 0.5
 let npk = mean(eh*w)*length(w)
 let packets_per_crossing = npk/3
+let pr = v(xdut.pre) gt vthr
+let ep = (pr[1,n-1] - pr[0,n-2]) gt 0.5
+let npr = mean(ep*w)*length(w)
+let precharges_per_crossing = npr/3
+meas tran il_min min i(lind)
+let il_min_ma = 1000*il_min
 echo "vout_mean = $&vout_mean"
 echo "ripple_mv = $&ripple_mv"
 if vends_mv < 2
@@ -138,6 +146,8 @@ echo "ipk_ma = $&ipk_ma"
 echo "i_zc_ma = $&i_zc_ma"
 echo "deadtime_ns = $&deadtime_ns"
 echo "packets_per_crossing = $&packets_per_crossing"
+echo "precharges_per_crossing = $&precharges_per_crossing"
+echo "il_min_ma = $&il_min_ma"
 echo "vends_mv = $&vends_mv"
 .endc
 .end

@@ -37,7 +37,8 @@ DEFAULT_CODE = 16
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # the start-up deck's figures, printed again as they come; vout_win and vout_max are required by the rows
 STARTUP_NAMES = ("vout_win", "vout_max", "t_win0_us", "t_win1_us", "t_ready_us", "t_vref_us", "t_por_us",
-                 "t_armed_us", "ivin_pk_ma", "ipk_ma", "vboot_sw_max")
+                 "t_armed_us", "ivin_pk_ma", "ipk_ma", "il_min_ma", "vboot_max", "vboot_sw_max", "vsw_max",
+                 "precharges", "crossings")
 # lines of an ngspice log that make its results worthless: errors, aborted or interrupted runs, unknown commands or
 # nodes, failed measures that other lines use, and the transient fallback of a failed operating point
 SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to "

@@ -81,9 +81,11 @@ bload VOUT 0 i = {ilo} + {ihi - ilo}*v(trig)
 .option noopiter
 * Gear integration: the trapezoidal rule rings the logic's latch nodes at the SW edges (as in the regulate bench)
 .option method=gear
+* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
+.option klu
 .control
 set num_threads=1
-save VOUT trig xdut.hs_on xdut.cmpd
+save VOUT trig i(lind) xdut.hs_on xdut.cmpd xdut.pre xdut.boot xdut.sw_i
 tran 1n 80u 0 20n
 meas tran tstep when v(trig)=0.001 rise=1
 let tw = tstep + 60u
@@ -107,5 +109,23 @@ echo "vout_step_v = $&vstep"
 echo "t_min_us = $&t_min_us"
 echo "vout_end_v = $&vend"
 echo "packets = $&packets"
+* switching stress and reverse current over the whole run
+meas tran il_min min i(lind)
+let il_min_ma = 1000*il_min
+meas tran vboot_max max v(xdut.boot)
+let bsw = v(xdut.boot) - v(xdut.sw_i)
+meas tran vboot_sw_max max bsw
+meas tran vsw_max max v(xdut.sw_i)
+let pr = v(xdut.pre) gt vthr
+let cr = v(xdut.cmpd) gt vthr
+let np = length(pr)
+let precharges = mean((pr[1,np-1] - pr[0,np-2]) gt 0.5)*(np - 1)
+let crossings = mean((cr[1,np-1] - cr[0,np-2]) gt 0.5)*(np - 1)
+echo "il_min_ma = $&il_min_ma"
+echo "vboot_max = $&vboot_max"
+echo "vboot_sw_max = $&vboot_sw_max"
+echo "vsw_max = $&vsw_max"
+echo "precharges = $&precharges"
+echo "crossings = $&crossings"
 .endc
 .end

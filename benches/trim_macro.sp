@@ -46,6 +46,8 @@ rind lx VOUT 1.57
 ccmp CMP 0 50f
 * Gear integration: with the trapezoidal rule the CMP buffer's output rang from point to point after the flip
 .option method=gear
+* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
+.option klu
 
 *@@ tran
 * settled and armed (the tester trims after start-up): VOUT, C_boot and the latches as in the regulate bench

@@ -8,6 +8,7 @@ corner's VIN with the trimmed code, on the same sample: the same header (models 
 the macro as the only subcircuit instance of every deck. It prints
   vout_mean  the regulate bench's mean VOUT at 1 mA with the trimmed code
   code       the trimmed code
+  and that run's il_min_ma, vboot_max, vboot_sw_max, vsw_max and precharges_per_crossing
 Run by signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD), or by hand from the project's root:
   python3 benches/trimmed.py --corner ss --temp -20 --seed 3 [--vdd 2.5] [--dir build/trim]
 It exits non-zero, with a message, when a simulation fails or an output is missing or cannot be read.
@@ -26,6 +27,8 @@ REGULATE = trim.ROOT / "benches" / "regulate.sp"
 VIN_TRIM = 3.3           # the production trim's VIN, V
 # the regulate bench's lines that vout_mean rests on: a failed one of these voids the run
 NEEDED = ("t1", "t2", "vout_mean")
+# switching stress of the regulate run, printed again
+STRESS = ("il_min_ma", "vboot_max", "vboot_sw_max", "vsw_max", "precharges_per_crossing")
 
 
 def regulate_deck(text, header, netlist, code, root=trim.ROOT):
@@ -64,19 +67,24 @@ def failed_measures(text):
     return {(a or b).lower() for a, b in found}
 
 
-def vout_mean(text):
-    """The regulate bench's vout_mean from its log; fails when a measure that it rests on failed."""
-    failed = failed_measures(text) & set(NEEDED)
+def figure(text, name, needed=()):
+    """A figure of the regulate bench from its log; fails when a measure that it rests on failed."""
+    failed = failed_measures(text) & set(needed)
     if failed:
-        raise TrimError(f"the regulate bench's measure {', '.join(sorted(failed))} failed, so vout_mean is not this run's")
-    # the bench prints it twice: its measure's own line and its figure
-    found = re.findall(r"(?im)^\s*vout_mean\s*=\s*(\S+)", text)
+        raise TrimError(f"the regulate bench's measure {', '.join(sorted(failed))} failed, so {name} is not this run's")
+    # a measure prints its own line and the bench may echo it again
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
     if not found or not all(re.fullmatch(trim.NUMBER, word) for word in found):
-        raise TrimError(f"the regulate bench printed no number as vout_mean ({found or 'nothing'})")
+        raise TrimError(f"the regulate bench printed no number as {name} ({found or 'nothing'})")
     values = [float(word) for word in found]
     if max(values) - min(values) > 1e-4 * abs(values[0]):
-        raise TrimError(f"the regulate bench printed unequal values of vout_mean: {found}")
-    value = values[-1]
+        raise TrimError(f"the regulate bench printed unequal values of {name}: {found}")
+    return values[-1]
+
+
+def vout_mean(text):
+    """The regulate bench's vout_mean; it must be a regulated rail."""
+    value = figure(text, "vout_mean", NEEDED)
     if not 1.0 < value < 2.5:
         raise TrimError(f"vout_mean = {value} V is not a regulated 1.8 V rail")
     return value
@@ -98,6 +106,8 @@ def main(argv=None):
     trim.check_log(deck.name, process.returncode, text, folder)
     print(f"vout_mean = {vout_mean(text):.5f}")
     print(f"code = {code}")
+    for name in STRESS:
+        print(f"{name} = {figure(text, name):.6g}")
     return 0
 
 

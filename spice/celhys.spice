@@ -25,20 +25,16 @@ rvout VOUT vout_s 5
 xbias vin_c GND nb pb ready bias
 xcmp  vin_c GND fb VREF nb cmpd comparator
 xdiv  vout_s fb tap GND t0 t1 t2 t3 t4 tst divider
-* VOUT detector: the comparator leaf again, on the divider's tap against VREF; vlow high while VOUT is below
-* 1.65-1.76 V (by code), and it clears `armed` (the Celhys architecture, Packet and modes)
-xvdet vin_c GND tap VREF nb vlow comparator
 xos   vin_c vout_s GND os_en swh ton oneshot
 * the ZCD reads the switch node at the low side's drain (sw_i), before the pad's metal
 xzcd  vin_c sw_i GND zcd_en zc zcd
 xps   vin_p GND sw_i boot vout_s hs_on ls_on pre ar_on swh powerstage
-xseq  vin_c GND vout_s nb pb ready cmpd ton zc vlow TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+xseq  vin_c GND vout_s nb pb ready cmpd ton zc tap VREF TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 +     hs_on ls_on pre ar_on os_en zcd_en t0 t1 t2 t3 t4 tst CMP sequencer
 
 * ---- wire capacitance of the small nets (estimates, ~0.1 fF/um of routing) ----
 cw_fb    fb    0 20f
 cw_tap   tap   0 20f
-cw_vlow  vlow  0 30f
 cw_vref  VREF  0 30f
 cw_cmp   cmpd  0 30f
 cw_nb    nb    0 60f

@@ -5,7 +5,8 @@ five falling-trip crossings (the comparator output rising at 10, 30, 50, 70 and 
 VOUT a sine of 10 mV amplitude about 1.800 V with a 20 us period (three whole periods in the window); VIN 3.3 V
 drawing 0.6 mA while the load takes 1 mA at VOUT (efficiency 1.8 x 1 / (3.3 x 0.6) = 90.91%); four packets in the
 window (1.333 a crossing); an inductor current peaking at 100 mA and 5 mA when the OFF request falls; a gate-to-gate
-dead time of 12 ns; BOOT 7.0 V and SW 4.0 V at one spike.
+dead time of 12 ns; BOOT 7.0 V and SW 4.0 V at one spike; five precharges in the window and an inductor current
+that reaches -45 mA once.
 """
 
 import re
@@ -50,7 +51,9 @@ def synthetic_deck(cmp_rises=(10e-6, 30e-6, 50e-6, 70e-6, 90e-6), vout_sign=1.0,
         "iin VIN 0 0.6m",
         f"vhs xdut.hs_on 0 {pulses((11e-6, 31e-6, 33e-6, 51e-6, 71e-6), 0.5e-6, vdd)}",
         f"vls xdut.ls_on 0 {pulses((11.2e-6, 31.6e-6, 51.6e-6), 0.4e-6, vdd)}",
-        "ilx 0 nl pwl(0 0 31u 0 31.2u 0.1 32u 0.005 32.02u 0.005 32.05u 0 51u 0 51.2u 0.08 52u 0.004 52.05u 0)",
+        "ilx 0 nl pwl(0 0 30.9u 0 31u -0.02 31.2u 0.1 32u 0.005 32.02u 0.005 32.05u 0 51u 0 51.2u 0.08 52u 0.004 "
+        "52.05u 0 80u 0 80.1u -0.045 80.2u 0)",
+        f"vpre xdut.pre 0 {pulses((10.9e-6, 30.9e-6, 32.9e-6, 50.9e-6, 52.9e-6, 70.9e-6), 0.1e-6, vdd)}",
         "lind nl 0 1u",
         "vsw xdut.sw_i 0 pwl(0 0 59.9u 0 60u 4.0 60.1u 0)",
         "vboot xdut.boot 0 pwl(0 3.3 59.9u 3.3 60u 7.0 60.1u 3.3)",
@@ -106,6 +109,14 @@ class RegulateMeasurement(unittest.TestCase):
     def test_peak_and_zero_crossing_current(self):
         self.assertAlmostEqual(number(self.figs, "ipk_ma"), 100.0, delta=0.5)
         self.assertAlmostEqual(number(self.figs, "i_zc_ma"), 5.0, delta=0.3)
+
+    def test_precharges_per_crossing(self):
+        # five precharges in [30 us, 90 us): 30.9, 32.9, 50.9, 52.9 and 70.9 us; the one at 10.9 us is outside
+        self.assertAlmostEqual(number(self.figs, "precharges_per_crossing"), 5 / 3, delta=0.01)
+
+    def test_reverse_current(self):
+        # the most negative inductor current of the whole run, -45 mA at 80.1 us (-20 mA at 31 us), as a negative
+        self.assertAlmostEqual(number(self.figs, "il_min_ma"), -45.0, delta=0.5)
 
     def test_dead_time_order(self):
         # HS gate falls through 1 V at 31.516 us, LS gate rises through 1 V at 31.528 us: +12 ns, not -12

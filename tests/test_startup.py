@@ -21,7 +21,12 @@ t_por_us = 240.0
 t_armed_us = 251.5
 ivin_pk_ma = 140.0
 ipk_ma = 92.5
+il_min_ma = -31.5
+vboot_max = 6.52
 vboot_sw_max = 3.21
+vsw_max = 3.96
+precharges = 14
+crossings = 3
 """
 REGULATE_LOG = """
 vout_mean           =  1.800000e+00

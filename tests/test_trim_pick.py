@@ -302,6 +302,17 @@ class Trimmed(unittest.TestCase):
             with self.assertRaises(trim.TrimError, msg=text):
                 trimmed.vout_mean(text)
 
+    def test_stress_figure(self):
+        # a negative current stays negative; the measure's line and the echo agree
+        text = "il_min              = -6.903300e-02 at=  2.700000e-05\nil_min_ma = -69.033\nvboot_max = 10.0125\n"
+        self.assertAlmostEqual(trimmed.figure(text, "il_min_ma"), -69.033, places=9)
+        self.assertAlmostEqual(trimmed.figure(text, "vboot_max"), 10.0125, places=9)
+
+    def test_stress_figure_fails(self):
+        for text in ("vboot_max = 10.0\n", "il_min_ma = -6x\n", "il_min_ma = -60\nil_min_ma = -30\n"):
+            with self.assertRaises(trim.TrimError, msg=text):
+                trimmed.figure(text, "il_min_ma")
+
 
 class Command(unittest.TestCase):
     def test_unknown_corner_fails(self):

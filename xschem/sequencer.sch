@@ -4,13 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sequencer: the packet state machine of Celhys in static 5 V CMOS from VIN (the Celhys architecture, Packet and modes).
-pk (packet) sets on cmp while run and out of blanking; a precharge (pre) comes first only when stale, i.e. after
-ready or TEST was low, or after the comparator went low between packets (an idle, so C_boot may be stale); never
-between back-to-back packets. ON (hs_on) until the one-shot's ton; OFF (ls_on, zcd_en) until zc; then P resets,
-anti-ring (ar_on) turns on, and blanking (os_en held by dlyf) ignores cmp until the comparator has seen the packet.
-armed (cleared by ready low, set when FB first rises above the code-0 trip) gates TRIM and TEST (R6). TEST and TRIM
-come through NMOS receivers (R7). cmp18 (the CMP pin) is the comparator's decision in 1.8 V logic, supplied from VOUT.} -200 -420 0 0 0.3 0.3 {}
+T {sequencer: packet state machine, arming and receivers, static 5 V CMOS from VIN} -200 -420 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -200 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -600 -180 0 0 {name=p2 lab=GND}
 C {devices/iopin.sym} -600 -160 0 0 {name=p3 lab=VOUT}
@@ -20,7 +14,8 @@ C {devices/ipin.sym} -600 -100 0 0 {name=p6 lab=ready}
 C {devices/ipin.sym} -600 -80 0 0 {name=p7 lab=cmp}
 C {devices/ipin.sym} -600 -60 0 0 {name=p8 lab=ton}
 C {devices/ipin.sym} -600 -40 0 0 {name=p9 lab=zc}
-C {devices/ipin.sym} -600 -700 0 0 {name=p90 lab=vlow}
+C {devices/ipin.sym} -600 -700 0 0 {name=p90 lab=tap}
+C {devices/ipin.sym} -600 -720 0 0 {name=p91 lab=vref}
 C {devices/ipin.sym} -600 -20 0 0 {name=p10 lab=TEST}
 C {devices/ipin.sym} -600 0 0 0 {name=p11 lab=TRIM0}
 C {devices/ipin.sym} -600 20 0 0 {name=p12 lab=TRIM1}
@@ -83,7 +78,7 @@ C {devices/lab_pin.sym} 960 20 0 0 {name=l33 lab=nb}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l34 lab=test_r}
 C {devices/lab_pin.sym} 1000 -40 0 1 {name=l35 lab=VIN}
 C {devices/lab_pin.sym} 1000 40 0 1 {name=l36 lab=GND}
-T {Code and TEST act only once armed (R6)} 0 120 0 0 0.25 0.25 {}
+T {Code and TEST act only once armed} 0 120 0 0 0.25 0.25 {}
 C {nand2_5.sym} 0 200 0 0 {name=xn0}
 C {devices/lab_pin.sym} -40 190 0 0 {name=l37 lab=armed}
 C {devices/lab_pin.sym} -40 210 0 0 {name=l38 lab=tr0}
@@ -232,7 +227,7 @@ C {devices/lab_pin.sym} 1200 740 0 1 {name=l153 lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 820 0 0 {name=C1 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 790 0 1 {name=l154 lab=cxb}
 C {devices/lab_pin.sym} 1100 850 0 1 {name=l155 lab=GND}
-T {Stale flag: set by not run, or by cmp low out of a packet (an idle); cleared when the precharge is done} 0 920 0 0 0.25 0.25 {}
+T {Stale flag: set by not run, or by cmp low out of a packet (an idle); cleared by pdone} 0 920 0 0 0.25 0.25 {}
 C {nor2_5.sym} 0 1000 0 0 {name=xs1}
 C {devices/lab_pin.sym} -40 990 0 0 {name=l156 lab=cmp}
 C {devices/lab_pin.sym} -40 1010 0 0 {name=l157 lab=pk}
@@ -264,7 +259,7 @@ C {devices/lab_pin.sym} 800 960 0 1 {name=l178 lab=VIN}
 C {devices/lab_pin.sym} 800 1040 0 1 {name=l179 lab=GND}
 C {nand2_5.sym} 1000 1000 0 0 {name=xpr1}
 C {devices/lab_pin.sym} 960 990 0 0 {name=l180 lab=pk}
-C {devices/lab_pin.sym} 960 1010 0 0 {name=l181 lab=stale}
+C {devices/lab_pin.sym} 960 1010 0 0 {name=l181 lab=prx}
 C {devices/lab_pin.sym} 1040 1000 0 1 {name=l182 lab=npre}
 C {devices/lab_pin.sym} 1000 960 0 1 {name=l183 lab=VIN}
 C {devices/lab_pin.sym} 1000 1040 0 1 {name=l184 lab=GND}
@@ -275,7 +270,7 @@ C {devices/lab_pin.sym} 1200 960 0 1 {name=l187 lab=VIN}
 C {devices/lab_pin.sym} 1200 1040 0 1 {name=l188 lab=GND}
 C {dlyf.sym} 1400 1000 0 0 {name=xdp}
 T {precharge length: C_xp with parasitics ~40 fF, 0.5 uA: ~150 ns at tt} 1460 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1360 980 0 0 {name=l189 lab=npre}
+C {devices/lab_pin.sym} 1360 980 0 0 {name=l189 lab=pkb}
 C {devices/lab_pin.sym} 1360 1000 0 0 {name=l190 lab=nb}
 C {devices/lab_pin.sym} 1360 1020 0 0 {name=l191 lab=cxp}
 C {devices/lab_pin.sym} 1440 1000 0 1 {name=l192 lab=pdl}
@@ -380,13 +375,10 @@ C {devices/lab_pin.sym} 760 1400 0 0 {name=l909 lab=free}
 C {devices/lab_pin.sym} 840 1400 0 1 {name=l910 lab=busy}
 C {devices/lab_pin.sym} 800 1360 0 1 {name=l911 lab=VIN}
 C {devices/lab_pin.sym} 800 1440 0 1 {name=l912 lab=GND}
-T {armed clears when VOUT is low while TEST reads high: clr = NOT ready OR (vlow AND test_r), where vlow is the
-VOUT detector (a second comparator on the divider's tap against VREF, trip 1.65-1.76 V by code, above the 1.6 V
-POR). A collapse of VOUT with VIN up, with the waking logic driving TEST, then forces code 0 and ignores TEST
-until FB rises past the code-0 trip again, so the converter cold-starts as from VIN alone (second review, case 1).
-vlow alone must not clear it: its trip follows the code, and at codes above about 20 it lies above the code-0
-set point where `armed` sets, so arming at a high code would clear itself again (a limit cycle near 1.72 V at
-code 22, VIN 4.5 V, seen on one mismatch sample). With TEST low an armed converter regulates anyway.} 1000 1440 0 0 0.15 0.15 {}
+T {armed clears when VOUT is low while TEST reads high: clr = NOT ready OR (vlow AND test_r). After a collapse of
+VOUT with VIN up, the waking logic may drive TEST and code 31, so the converter must return to code 0 and ignore
+TEST as at a cold start. vlow alone must not clear it: its trip follows the code and lies above the code-0 set
+point at codes above about 20, so arming at a high code would clear itself again.} 1000 1440 0 0 0.15 0.15 {}
 C {nand2_5.sym} 1400 1400 0 0 {name=xvl1}
 C {devices/lab_pin.sym} 1360 1390 0 0 {name=l922 lab=vlow}
 C {devices/lab_pin.sym} 1360 1410 0 0 {name=l923 lab=test_r}
@@ -409,3 +401,46 @@ C {devices/lab_pin.sym} 1160 1400 0 0 {name=l918 lab=nclr}
 C {devices/lab_pin.sym} 1240 1400 0 1 {name=l919 lab=clr}
 C {devices/lab_pin.sym} 1200 1360 0 1 {name=l920 lab=VIN}
 C {devices/lab_pin.sym} 1200 1440 0 1 {name=l921 lab=GND}
+T {The precharge ends on pdone, the delay line's output, which stays high to the end of the packet: the stale
+latch's reset is a level. A reset that ended itself (pdone clearing stale, stale ending pre, pre clearing the
+delay line) lasted a few gate delays and lost the race with the latch at VIN 4.5 V.} 1000 1100 0 0 0.15 0.15 {}
+C {nor2_5.sym} 1000 1160 0 0 {name=xpx}
+C {devices/lab_pin.sym} 960 1150 0 0 {name=l2101 lab=staleb}
+C {devices/lab_pin.sym} 960 1170 0 0 {name=l2102 lab=pdone}
+C {devices/lab_pin.sym} 1040 1160 0 1 {name=l2103 lab=prx}
+C {devices/lab_pin.sym} 1000 1120 0 1 {name=l2104 lab=VIN}
+C {devices/lab_pin.sym} 1000 1200 0 1 {name=l2105 lab=GND}
+T {VOUT detector: tap against vref, one bias unit; no speed needed, it only clears armed while TEST reads high} 0 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1900 0 0 {name=MT L=4 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {one unit: ~100 nA} 40 1940 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1870 0 1 {name=l2010 lab=dtail}
+C {devices/lab_pin.sym} 20 1930 0 1 {name=l2011 lab=GND}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l2012 lab=nb}
+C {devices/lab_pin.sym} 20 1900 0 1 {name=l2013 lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -150 1800 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {pair as the comparator} -110 1840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -130 1770 0 1 {name=l2014 lab=da}
+C {devices/lab_pin.sym} -130 1830 0 1 {name=l2015 lab=dtail}
+C {devices/lab_pin.sym} -170 1800 0 0 {name=l2016 lab=tap}
+C {devices/lab_pin.sym} -130 1800 0 1 {name=l2017 lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 150 1800 0 0 {name=M2 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 170 1770 0 1 {name=l2018 lab=db}
+C {devices/lab_pin.sym} 170 1830 0 1 {name=l2019 lab=dtail}
+C {devices/lab_pin.sym} 130 1800 0 0 {name=l2020 lab=vref}
+C {devices/lab_pin.sym} 170 1800 0 1 {name=l2021 lab=GND}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -150 1680 0 0 {name=MP1 L=4 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {mirror load, L=4 for gain} -110 1720 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -130 1650 0 1 {name=l2022 lab=VIN}
+C {devices/lab_pin.sym} -130 1710 0 1 {name=l2023 lab=da}
+C {devices/lab_pin.sym} -170 1680 0 0 {name=l2024 lab=da}
+C {devices/lab_pin.sym} -130 1680 0 1 {name=l2025 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 150 1680 0 0 {name=MP2 L=4 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 170 1650 0 1 {name=l2026 lab=VIN}
+C {devices/lab_pin.sym} 170 1710 0 1 {name=l2027 lab=db}
+C {devices/lab_pin.sym} 130 1680 0 0 {name=l2028 lab=da}
+C {devices/lab_pin.sym} 170 1680 0 1 {name=l2029 lab=VIN}
+C {schmitt5.sym} 350 1800 0 0 {name=xvd}
+C {devices/lab_pin.sym} 310 1800 0 0 {name=l2030 lab=db}
+C {devices/lab_pin.sym} 390 1800 0 1 {name=l2031 lab=vlow}
+C {devices/lab_pin.sym} 350 1760 0 1 {name=l2032 lab=VIN}
+C {devices/lab_pin.sym} 350 1840 0 1 {name=l2033 lab=GND}

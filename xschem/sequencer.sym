@@ -38,9 +38,12 @@ T {ton} -95 -25 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=zc dir=in}
 L 4 -120 0 -100 0 {}
 T {zc} -95 -5 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=vlow dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=tap dir=in}
+B 5 117.5 117.5 122.5 122.5 {name=vref dir=in}
+L 4 100 120 120 120 {}
+T {vref} 95 115 0 1 0.2 0.2 {}
 L 4 -120 20 -100 20 {}
-T {vlow} -95 15 0 0 0.2 0.2 {}
+T {tap} -95 15 0 0 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=TEST dir=in}
 L 4 -120 40 -100 40 {}
 T {TEST} -95 35 0 0 0.2 0.2 {}

@@ -151,6 +151,34 @@ does harm (packets stop); with TEST low an armed converter regulates whatever VO
 not move with the code needs a string of its own, which the idle budget cannot carry (quiescent 3.96 uA at tt
 against 4 uA with the detector's comparator, 2.56 uA before it).
 
+## Precharge, arming detector and run time
+
+**The precharge retriggered (regulate, tt, VIN 4.5 V).** The first crossing of the run raised `pre` five times,
+each ended by an hs_on pulse too short to turn the HS on, so the LS conducted for 970 ns and the inductor current
+reached -153 mA before the HS turned on against it (SW 5.95 V, BOOT 10.36 V). The same retrigger, eleven times in
+one crossing, lost regulation in the trimmed bench on one mismatch sample at 4.5 V (-395 mA, BOOT 10.78 V).
+Cause: the precharge ended with a reset that ended itself. pdone cleared `stale`, `stale` low ended `pre`, and
+`pre` low cleared the delay line and so pdone, all within a few gate delays and inside one 2 ns time step, so the
+`stale` latch could fall back. Clearing the delay line from `staleb` instead (the fix first tried) moved the race
+but kept it: the same run still showed three precharges in the first crossing and -69 mA. Fix: the delay line
+runs from the packet latch alone (cleared by pkb), so pdone rises one delay after the packet starts and stays high
+to the packet's end. `pre` is pk AND stale AND NOT pdone, and the `stale` latch's reset is a level for the rest of
+the packet. The same run then gives one precharge a crossing (170 ns), -31.6 mA at its end, BOOT 9.84 V and SW
+5.36 V (`signoff sim signoff/celhys.toml regulate --corner tt --at vdd=4.5`). The other latches were read for the
+same pattern: the packet latch is reset by zc, which holds until the blanking ends, the OFF latch by the end of
+the blanking, `armed` by `ready` or the VOUT detector, and the power stage's HS latch sets and resets from the
+same RC-delayed request, so none ends its own reset.
+
+**The VOUT detector cost 0.8 uA of idle current.** It was a second copy of the comparator leaf, with its tail of
+eight bias units and its output stage, for a decision that needs no speed. Fix: a small detector inside the
+sequencer (a five-transistor amplifier on one bias unit and a Schmitt trigger, tap against VREF). Quiescent
+current at tt fell from 3.96 to 2.66 uA (`signoff sim signoff/celhys.toml quiescent --corner tt`).
+
+**Run time.** `.option klu` in the closed-loop and trim decks: regulate at tt, 3.3 V took 6 min 16 s against
+8 min 01 s on a loaded machine, with mean VOUT 1.80363 against 1.80375 V, efficiency 91.18 against 91.25% and
+ripple 17.63 against 17.57 mV (both by hand with signoff's start-up file, same cells). `set xtrtol=7` was not
+taken: it moves efficiency by a point and ripple by 4 mV against the tighter default.
+
 ## Open after the CI run on commit 0a67875
 
 **VIN 4.5 V, tt, two of five mismatch samples lose regulation (trimmed bench).** Samples 2 and 5 (codes 9 and
