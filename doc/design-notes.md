@@ -179,6 +179,25 @@ current at tt fell from 3.96 to 2.66 uA (`signoff sim signoff/celhys.toml quiesc
 ripple 17.63 against 17.57 mV (both by hand with signoff's start-up file, same cells). `set xtrtol=7` was not
 taken: it moves efficiency by a point and ripple by 4 mV against the tighter default.
 
+## Noise at the trim's decision
+
+The trim decides with VOUT held within about one code (4.5 mV at VOUT) of the falling trip, through a divider of
+about 1.9 MOhm, and the transient runs are noiseless, so trim_error reads optimistic. An estimate from `.noise`
+(benches/blocks/comparator_noise.sp: the bias, the comparator and the divider at code 0 with TEST low, VOUT set to
+the trip, the noise of the first stage's differential output referred to VOUT, KLU off) gives:
+
+| corner | density at 100 kHz | integrated to 1 MHz | integrated to 10 MHz |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.22 uV/rtHz | 0.23 mV rms (0.05 code) | 1.34 mV rms (0.30 code) |
+| ss, 2.5 V, -20 C, res and cap high | | 0.22 mV rms (0.05 code) | 1.66 mV rms (0.37 code) |
+| ff, 4.5 V, 85 C, res and cap low | | 0.22 mV rms (0.05 code) | 0.97 mV rms (0.21 code) |
+
+The comparator's delay (130 ns at tt) puts its noise bandwidth near 1 MHz, so about 0.05 code rms is the
+estimate; the 10 MHz column is an upper bound, inflated where the first stage's gain falls. Code 0 with TEST low
+keeps every divider switch off, because a fully-on nfet_g5v0d10v5 gives negative thermal noise in `.noise`. The
+kit's res_high_po does make thermal noise in `.noise` (a single 188 kOhm unit: 56.0 nV/rtHz against 55.9 from
+4kTR). This is an estimate from `.noise`, not a transient result.
+
 ## Open after the CI run on commit 0a67875
 
 **VIN 4.5 V, tt, two of five mismatch samples lose regulation (trimmed bench).** Samples 2 and 5 (codes 9 and
