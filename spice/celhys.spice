@@ -28,7 +28,7 @@ xdiv  vout_s fb tap GND t0 t1 t2 t3 t4 tst divider
 * VOUT detector: the comparator leaf again, on the divider's tap against VREF; vlow high while VOUT is below
 * 1.65-1.76 V (by code), and it clears `armed` (the Celhys architecture, Packet and modes)
 xvdet vin_c GND tap VREF nb vlow comparator
-xos   vin_c vout_s GND os_en swh ton oneshot
+xos   vin_c vout_s GND VREF os_en swh ton oneshot
 * the ZCD reads the switch node at the low side's drain (sw_i), before the pad's metal
 xzcd  vin_c sw_i GND zcd_en zc zcd
 xps   vin_p GND sw_i boot vout_s hs_on ls_on pre ar_on swh powerstage

@@ -20,12 +20,15 @@ T {VOUT} -95 -35 0 0 0.2 0.2 {}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=GND dir=inout}
 L 4 -120 -10 -100 -10 {}
 T {GND} -95 -15 0 0 0.2 0.2 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=en dir=in}
+B 5 -122.5 7.5 -117.5 12.5 {name=VREF dir=in}
 L 4 -120 10 -100 10 {}
-T {en} -95 5 0 0 0.2 0.2 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=go dir=in}
+T {VREF} -95 5 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=en dir=in}
 L 4 -120 30 -100 30 {}
-T {go} -95 25 0 0 0.2 0.2 {}
+T {en} -95 25 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=go dir=in}
+L 4 -120 50 -100 50 {}
+T {go} -95 45 0 0 0.2 0.2 {}
 B 5 117.5 -52.5 122.5 -47.5 {name=ton dir=out}
 L 4 100 -50 120 -50 {}
 T {ton} 95 -55 0 1 0.2 0.2 {}

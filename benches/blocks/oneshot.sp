@@ -1,5 +1,4 @@
-* oneshot leaf bench: t_on = K/(VIN - VOUT), K = 1.0 uV.s, go->ton aimed at K/(VIN-VOUT) - 25 ns
-* Runs VOUT 1.8 V at VIN 2.5, 3.3, 4.5 V and VOUT 0.5 V at VIN 2.5 V (cold start), plus a clamp check.
+* oneshot leaf bench: go to ton against K/(VIN - VOUT) - 25 ns, K = 1.0 uV.s
 .param vdd=3.3
 .include build/models_tt.spice
 .include build/cells/oneshot.spice
@@ -16,14 +15,16 @@ ben   ens 0 v = v(VIN)*v(enc)
 bgo   gos 0 v = v(VIN)*v(goc)
 ren   ens en 1k
 rgo   gos go 1k
-x1    VIN VOUT 0 en go ton oneshot
+vref  vrefs 0 1.2
+rref  vrefs VREF 10k
+x1    VIN VOUT 0 VREF en go ton oneshot
 * load: one 5 V inverter
 xli   tonb ton 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp   tonb ton VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
-save v(go) v(ton) v(en) i(vvin) i(vvos) v(x1.nm)
+save v(go) v(ton) v(en) i(vvin) i(vvos) i(vref) v(x1.nm)
 let vins  = vector(5)
 let vouts = vector(5)
 let vins[0] = 3.3
@@ -63,6 +64,8 @@ while i < 5
     meas tran ivos avg i(vvos) from=110n to=8100n
     meas tran jvin avg i(vvin) from=18u to=20u
     meas tran jvos avg i(vvos) from=18u to=20u
+    meas tran jref avg i(vref) from=18u to=20u
+    let misc[5] = abs(jref)*1e9
     let misc[2] = -(ivin + ivos)*1e6
     let misc[3] = abs(jvin + jvos)*1e9
     meas tran nmf find v(x1.nm) at=195n
@@ -82,6 +85,7 @@ let reset_ns = misc[1]
 let ien_ua = misc[2]
 let idle_na = misc[3]
 let bias_settle_ns = misc[4]
+let vref_idle_na = misc[5]
 let e33 = tn[0]/tgt[0] - 1
 let e25 = tn[1]/tgt[1] - 1
 let e45 = tn[2]/tgt[2] - 1
@@ -111,6 +115,7 @@ echo "reset_ns = $&reset_ns"
 echo "ien_ua = $&ien_ua"
 echo "idle_na = $&idle_na"
 echo "bias_settle_ns = $&bias_settle_ns"
+echo "vref_idle_na = $&vref_idle_na"
 if abs(e33) > 0.1
   let fail = 1
 end
@@ -124,6 +129,9 @@ if ipk_startup_ma > 200
   let fail = 1
 end
 if idle_na > 1
+  let fail = 1
+end
+if vref_idle_na > 0.1
   let fail = 1
 end
 if bias_settle_ns > 50
