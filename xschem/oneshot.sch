@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=go}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=GND}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=GND}
 T {M4: go inverter} 900 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 0 0 0 {name=M5 L=0.5 W=20 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 0 0 0 {name=M5 L=0.5 W=80 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 lab=VOUT}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=g}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=g}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VOUT}
-T {M5: VOUT replica diode, half of M7 at half its current, so x sits at VOUT} 1220 45 0 0 0.15 0.15 {}
+T {M5: VOUT replica diode, 2x M7 at half its current: x sits 45-80 mV above VOUT, for the IR drop of the inductor and switches} 1220 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M6 L=1 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=g}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=nm}
@@ -106,10 +106,10 @@ C {devices/lab_pin.sym} 940 480 0 0 {name=l60 lab=pm}
 C {devices/lab_pin.sym} 980 510 0 1 {name=l61 lab=r1}
 C {devices/lab_pin.sym} 980 480 0 1 {name=l62 lab=VIN}
 T {M28: ramp source into C1} 900 525 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 480 0 0 {name=C1 W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 480 0 0 {name=C1 W=47 L=47 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l63 lab=r1}
 C {devices/lab_pin.sym} 1280 510 0 1 {name=l64 lab=GND}
-T {C1: ramp cap, t_on = 2 R1 C1 VREF/(VIN - VOUT)} 1220 525 0 0 0.15 0.15 {}
+T {C1: ramp cap, t_on = 2 R1 C1 VREF/(VIN - VOUT); 47 um centres Ipk between ff_hot and ss_cold} 1220 525 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 480 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l65 lab=r1}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l66 lab=gob}

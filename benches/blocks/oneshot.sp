@@ -1,4 +1,5 @@
-* oneshot leaf bench: go to ton against K/(VIN - VOUT) - 25 ns, K = 1.0 uV.s
+* oneshot leaf bench: go to ton against K/(VIN - VOUT), K = 1.1 uV.s at the pins
+* The pins' K is 10% above L x Ipk = 1.0 uV.s: the inductor's and switches' IR drop takes it back in the converter.
 .param vdd=3.3
 .include build/models_tt.spice
 .include build/cells/oneshot.spice
@@ -77,9 +78,9 @@ while i < 5
   let i = i + 1
 end
 let tgt = vector(3)
-let tgt[0] = 1000/(3.3-1.8) - 25
-let tgt[1] = 1000/(2.5-1.8) - 25
-let tgt[2] = 1000/(4.5-1.8) - 25
+let tgt[0] = 1100/(3.3-1.8)
+let tgt[1] = 1100/(2.5-1.8)
+let tgt[2] = 1100/(4.5-1.8)
 let ton2_ns = misc[0]
 let reset_ns = misc[1]
 let ien_ua = misc[2]
