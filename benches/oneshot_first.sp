@@ -11,13 +11,13 @@ rvout vos VOUT 10
 vref vrefs 0 1.2
 rref vrefs VREF 10k
 
-* packets of 3 us (go 20 ns after en, 2.2 us long, longer than the longest on-time at 2.5 V); the operating
+* packets of 3.5 us (go 20 ns after en, 2.8 us long, longer than the longest on-time, 2.1 us at ss_cold); the operating
 * point with en low stands for an idle of any length, and a second idle of 300 us comes before the fourth packet
 .param e1=0.1u g1=0.12u
 .param e2=4.1u g2=4.12u
 .param e3=8.1u g3=8.12u
 .param e4=311.1u g4=311.12u
-.param ten=3u tgo=2.2u tr=5n
+.param ten=3.5u tgo=2.8u tr=5n
 ven ens 0 pwl(0 0 {e1} 0 {e1+tr} {vdd} {e1+ten} {vdd} {e1+ten+tr} 0
 + {e2} 0 {e2+tr} {vdd} {e2+ten} {vdd} {e2+ten+tr} 0
 + {e3} 0 {e3+tr} {vdd} {e3+ten} {vdd} {e3+ten+tr} 0
