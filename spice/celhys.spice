@@ -25,7 +25,7 @@ rvout VOUT vout_s 5
 xbias vin_c GND nb pb ready bias
 xcmp  vin_c GND fb VREF nb cmpd comparator
 xdiv  vout_s fb tap GND t0 t1 t2 t3 t4 tst divider
-xos   vin_c vout_s GND os_en swh ton oneshot
+xos   vin_c vout_s GND VREF os_en swh ton oneshot
 * the ZCD reads the switch node at the low side's drain (sw_i), before the pad's metal
 xzcd  vin_c sw_i GND zcd_en zc zcd
 xps   vin_p GND sw_i boot vout_s hs_on ls_on pre ar_on swh powerstage
