@@ -1,37 +1,157 @@
-Celhys: cases from the second review of the plan
-================================================
+Celhys design review
+====================
 
-A second reading of the plan and the specification raised four cases. Each that held for the plan is entered
-here, in short, with what the design does about it now. Findings of the first review (R1-R9) are in review.md.
+Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
+the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
+plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
+Statuses are from the CI run named under the table; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
+one bench at one corner.
 
-1. A collapse of VOUT with VIN up leaves ``armed`` set
-------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 14 22
 
-Held. ``armed`` is cleared only by ``ready`` falling, that is by VIN. If VOUT falls below the 1.6 V POR of the
-chip's logic while VIN stays up (an overload, or a tester that lets VOUT go before TEST falls), the logic's
-wake-up can drive TEST high and code 31 again, and ``armed`` obeys them: packets stop whenever TEST reads high,
-so VOUT hovers near the receiver's threshold and the converter does not cold-start again. The rule for the
-sequencer: ``armed`` also clears whenever VOUT falls below a level between the POR and the code-0 trip.
-Status: fixed. A VOUT detector (the comparator leaf again, on a tap of the divider against VREF, tripping at
-1.65 V at code 0, 1.70 V at code 16, 1.76 V at code 31) clears ``armed`` with ``ready``. The collapse bench
-pulls VOUT to 1.31 V with 150 mA for 20 us at VIN 3.3 V while the logic wakes with TEST and code 31: at tt
-``armed`` clears at 24 us, re-arms at 93 us and VOUT returns to 1.803 V (row restart_after_collapse).
-
-3. A reference that rises after ``ready`` arms too early
--------------------------------------------------------
-
-Held for the plan: ``ready`` watches only the bias current and VIN, and the plan gave VREF no start-up timing. A
-VREF still at 0.6 V when packets begin lets FB pass the code-0 trip at VOUT near 0.87 V. Status: fixed at the
-pin: VREF must be within 1% of 1.200 V once VIN has passed 1.8 V on its way up, ahead of ``ready`` (VIN about
-2.0 V), a timing that the chip's reference must meet; the startup bench's VREF rises as late as that allows
-(it steps when VIN passes 1.3 V, through 10 kOhm into 300 pF) and is within 1% at 63 us, against ``ready`` at
-74 us (tt). The VOUT detector of case 1 also keeps ``armed`` clear below 1.65 V, though it shares VREF. 
-
-4. Three packet periods misread efficiency when a crossing fires two packets
----------------------------------------------------------------------------
-
-Held for the plan's wording. Status: already handled in the regulate bench: its window starts and ends on
-falling-trip crossings (the 2nd and 5th rising edges of the comparator's output), so it holds whole repeats of the
-packet pattern; it counts the packets in it (packets_per_crossing), adds the change of the output capacitor's
-energy, and prints no efficiency when VOUT differs by more than 2 mV between the window's ends, so the row fails
-unmeasured. tests/test_regulate_meas.py checks those lines on signals with known answers.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - Start-up misses 400 us at ff_hot: a precharge before every packet lowers the average current.
+     - serious
+     - Precharge only after an idle, never between back-to-back packets; one-shot resistor in res_high_po.
+     - startup_settle, startup_peak
+     - STATUS_R1
+   * - R2
+     - A second packet per crossing breaks 50 mV of ripple at VIN 2.5 V, ss_cold.
+     - serious
+     - Comparator of 130 ns at tt (tail of eight units); blanking longer than its delay.
+     - ripple; regulate prints packets_per_crossing
+     - STATUS_R2
+   * - R3
+     - The trim centres the valley of the ripple while the rows judge the mean.
+     - margin
+     - TEST offset segment in the divider (+0.365% of VOUT), switched in only during the trim.
+     - vout_trimmed, vout_trimmed_mismatch
+     - STATUS_R3
+   * - R4
+     - CI cannot finish in 30 minutes (ringing idle, long closed-loop runs).
+     - process
+     - Anti-ring switch in idle; settled starts; a fixed count of crossings; KLU.
+     - .ci/run prints its wall time
+     - STATUS_R4
+   * - R5
+     - The floating HS latch wakes on at power-up and turns the HS on in reset or in precharge.
+     - serious
+     - Reset-dominant latch with a BOOT-SW UVLO clamp; HS held in reset while ``ready`` is low.
+     - startup bench presets the latch on with C_boot empty
+     - STATUS_R5
+   * - R6
+     - TEST and TRIM come from logic powered by the rising rail: TEST=1 locks start-up, code 31 overshoots.
+     - serious
+     - ``armed`` latch in the VIN domain; TRIM reads 0 and TEST is ignored until FB first passes the code-0 trip.
+     - startup bench drives TEST and code 31 until a 1.6 V POR
+     - STATUS_R6
+   * - R7
+     - A 1.8 V TEST cannot drive VIN-domain CMOS at 4.5 V.
+     - serious
+     - NMOS pull-down receivers with 50 nA loads and a Schmitt trigger, pins pulled down.
+     - trim rows at every corner; quiescent
+     - STATUS_R7
+   * - R8
+     - HS and LS overlap at ss_cold because the dead time sits upstream of unequal paths.
+     - serious
+     - Adaptive break-before-make in the power stage, each switch sensing the other's gate.
+     - efficiency; regulate prints deadtime_ns
+     - STATUS_R8
+   * - R9
+     - ZCD and one-shot start from zero bias when enabled; ``zc`` is not blanked.
+     - serious
+     - Local fast bias enabled with the packet; ``zc`` blanked 67 ns after LS turn-on.
+     - packet_peak, oneshot_first_packet; regulate prints i_zc_ma
+     - STATUS_R9
+   * - C1
+     - VOUT collapses with VIN up: ``armed`` stays set and a false TEST stops packets for good.
+     - serious
+     - A VOUT detector clears ``armed`` while TEST reads high.
+     - restart_after_collapse (benches/collapse.sp)
+     - STATUS_C1
+   * - C2
+     - The start-up error was taken against the run's own late mean, so a start stuck at the code-0 set point
+       passed.
+     - serious
+     - The set point comes from a settled regulate run at the same corner, VIN and code.
+     - startup_settle (benches/startup.py)
+     - STATUS_C2
+   * - C3
+     - A reference that rises after ``ready`` sets ``armed`` at VOUT near 0.87 V.
+     - serious
+     - VREF's start-up timing stated at the pin (within 1% once VIN passes 1.8 V); the startup bench delays VREF.
+     - startup rows
+     - STATUS_C3
+   * - C4
+     - Three packet periods misread efficiency when a crossing fires two packets.
+     - margin
+     - The window runs between falling-trip crossings and no efficiency is printed when VOUT differs at its ends.
+     - tests/test_regulate_meas.py; efficiency
+     - STATUS_C4
+   * - P1
+     - The precharge retriggers: five precharges in one crossing at tt, VIN 4.5 V, -153 mA, BOOT 10.36 V; eleven
+       on one mismatch sample, -395 mA, BOOT 10.78 V, regulation lost.
+     - serious
+     - The delay line runs from the packet latch alone, so the ``stale`` latch's reset is a level held to the
+       packet's end.
+     - reverse_current rows and node rows of every closed-loop bench; precharges printed
+     - STATUS_P1
+   * - P2
+     - The one-shot trips on a PMOS threshold, so the peak current runs 63-66 mA at ff_hot and 90-125 mA at ss_cold.
+     - margin
+     - An NMOS comparator against VREF ends the ramp; only R1 x C1 sets K.
+     - packet_peak, oneshot_first_packet
+     - STATUS_P2
+   * - P3
+     - ``ready`` rises with no bias current when the start-up is dead.
+     - serious
+     - ``ready`` follows the mirrored bias current.
+     - bias_start, iref_at_ready, and the planted start-up fault against both
+     - STATUS_P3
+   * - P4
+     - Quiescent current 3.96 uA against 4 uA.
+     - margin
+     - The VOUT detector is a five-transistor amplifier on one bias unit instead of a second comparator.
+     - quiescent
+     - STATUS_P4
+   * - P5
+     - CI took 62 minutes against the 30 aimed at.
+     - process
+     - KLU in the closed-loop decks (compared with a run without it); higher peak current at ff_hot shortens
+       start-up.
+     - .ci/run wall time
+     - STATUS_P5
+   * - P6
+     - The divider is in res_high_po, not the specification's res_xhigh_po.
+     - departure
+     - Three attempts at res_xhigh_po in the whole circuit; the divider stays res_high_po, built from 122 equal
+       units.
+     - benches/blocks/divider_resistors.sp; signoff/pending
+     - STATUS_P6
+   * - P7
+     - The device ratings were checked only in the regulate bench.
+     - serious
+     - Every closed-loop bench prints vboot_max, vboot_sw_max and vsw_max over the whole run.
+     - boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed
+     - STATUS_P7
+   * - P8
+     - No feedback loop was shown stable.
+     - margin
+     - The loops are listed in the design notes; the one-shot's replica loop is a positive loop whose gain stays
+       far below 0 dB.
+     - oneshot_replica_loop
+     - STATUS_P8
+   * - P9
+     - No noise estimate at the trim's decision.
+     - margin
+     - Estimate from ``.noise`` of the comparator with the divider at the trip.
+     - benches/blocks/comparator_noise.sp (design notes)
+     - STATUS_P9
