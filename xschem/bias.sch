@@ -55,7 +55,7 @@ T {CS: 50 fF holds MS1 on during any VIN ramp until the core charges it} 680 260
 C {devices/lab_pin.sym} 640 190 0 0 {name=l28 lab=su}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l29 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 220 0 0 {name=MR1 L=4 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {MR1: unit source: f can only rise once the core runs} 1000 260 0 0 0.15 0.15 {}
+T {MR1: unit source from pb into the VIN detector} 1000 260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l30 lab=VIN}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l31 lab=r1}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l32 lab=pb}
@@ -85,15 +85,21 @@ C {devices/lab_pin.sym} 620 440 0 0 {name=l47 lab=g}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l48 lab=GND}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l49 lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 440 0 0 {name=CF W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {CF: 18 fF keeps f low while VIN rises with the core off} 1000 480 0 0 0.15 0.15 {}
+T {CF: 18 fF holds f low during a fast VIN ramp} 1000 480 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 960 410 0 0 {name=l50 lab=f}
 C {devices/lab_pin.sym} 960 470 0 0 {name=l51 lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 440 0 0 {name=MR6 L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {MR6: pulls g low once f passes its Vgs} 1320 480 0 0 0.15 0.15 {}
+T {MR6: pulls g low once f passes its Vgs, through MR8} 1320 480 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 410 0 1 {name=l52 lab=g}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l53 lab=f}
-C {devices/lab_pin.sym} 1300 470 0 1 {name=l54 lab=GND}
+C {devices/lab_pin.sym} 1300 470 0 1 {name=l54 lab=g6}
 C {devices/lab_pin.sym} 1300 440 0 1 {name=l55 lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 440 0 0 {name=MR8 L=10 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MR8: 0.4 unit of nb against MR7's 1/4 unit of pb. g falls only once MN2 carries under 1.6x MN1, which takes R1's drop: at low current MN2 carries 8x, so g stays high} 1640 480 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1620 410 0 1 {name=l90 lab=g6}
+C {devices/lab_pin.sym} 1580 440 0 0 {name=l91 lab=nb}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=l92 lab=GND}
+C {devices/lab_pin.sym} 1620 440 0 1 {name=l93 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 660 0 0 {name=MR7 L=16 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MR7: pull-up ~I_ref/4 on g} 40 700 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l56 lab=VIN}
