@@ -42,9 +42,9 @@ meas ac t0_db find tdb at=1e3
 meas ac tmax_db max tdb
 meas ac ph0_deg find tph at=1e3
 let margin_db = -tmax_db
-echo "replica_t0_db = $&t0_db"
-echo "replica_t0_phase_deg = $&ph0_deg"
-echo "replica_tmax_db = $&tmax_db"
-echo "replica_margin_db = $&margin_db"
+echo "loop_t0_db = $&t0_db"
+echo "loop_t0_phase_deg = $&ph0_deg"
+echo "loop_tmax_db = $&tmax_db"
+echo "loop_margin_db = $&margin_db"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Tests of the one-shot loop bench (benches/oneshot_loop.py and the measurement lines of benches/oneshot_loop.sp)."""
+"""Tests of the loop-gain bench (benches/loop_gain.py and the measurement lines of benches/oneshot_loop.sp)."""
 
 import os
 import subprocess
@@ -9,7 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import oneshot_loop  # noqa: E402
+import loop_gain  # noqa: E402
+
+COMMAND = [sys.executable, str(ROOT / "benches" / "loop_gain.py"), "oneshot", "XM7", "g", "benches/oneshot_loop.sp"]
 
 # a stand-in cell whose replica loop is known: gb -> gain A -> nm -> 1 kOhm -> g, with 1 MOhm at the gate, so
 # T = -A x 1M/(1M + 1k): a positive loop of |T| = 0.0999 (-20.01 dB) for A = 0.1
@@ -38,24 +40,27 @@ def run_bench(gain):
         header.write_text(f".include {ROOT / 'build' / 'models_tt.spice'}\n" + PROBE.replace("{gain}", repr(gain)))
         env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                    SIGNOFF_DIR=str(folder / "run"), SIGNOFF_VDD="3.3")
-        out = subprocess.run([sys.executable, str(ROOT / "benches" / "oneshot_loop.py")], env=env,
-                             capture_output=True, text=True, timeout=300)
+        out = subprocess.run(COMMAND, env=env, capture_output=True, text=True, timeout=300)
     figures = dict(line.split(" = ") for line in out.stdout.splitlines() if " = " in line)
     return out.returncode, {name: float(value) for name, value in figures.items()}
 
 
 class OpenCell(unittest.TestCase):
     def test_cut_at_m7(self):
-        text = oneshot_loop.open_cell(CELL)
+        text = loop_gain.open_cell(CELL)
         self.assertIn(".subckt oneshot_open VIN VOUT GND VREF en go ton g gb", text)
         self.assertIn("XM7 nm gb x x probe", text)
         self.assertNotIn("rl gate", text)
 
+    def test_net_already_a_port(self):
+        text = loop_gain.open_cell(CELL.replace("XM7 nm g x x probe", "XM7 nm ton x x probe"), device="XM7", net="ton")
+        self.assertIn(".subckt oneshot_open VIN VOUT GND VREF en go ton tonb", text)
+
     def test_missing_or_moved_m7_fails(self):
         with self.assertRaises(SystemExit):
-            oneshot_loop.open_cell(CELL.replace("XM7 nm g x x probe", "XM8 nm g x x probe"))
+            loop_gain.open_cell(CELL.replace("XM7 nm g x x probe", "XM8 nm g x x probe"))
         with self.assertRaises(SystemExit):
-            oneshot_loop.open_cell(CELL.replace("XM7 nm g x x probe", "XM7 nm h x x probe"))
+            loop_gain.open_cell(CELL.replace("XM7 nm g x x probe", "XM7 nm h x x probe"))
 
 
 class Margin(unittest.TestCase):
@@ -64,10 +69,10 @@ class Margin(unittest.TestCase):
         for gain, margin in ((0.1, 20.0), (0.05, 26.0)):
             code, figures = run_bench(gain)
             self.assertEqual(code, 0)
-            self.assertAlmostEqual(figures["replica_margin_db"], margin, delta=0.1)
-            self.assertAlmostEqual(figures["replica_t0_db"], -margin, delta=0.1)
+            self.assertAlmostEqual(figures["loop_margin_db"], margin, delta=0.1)
+            self.assertAlmostEqual(figures["loop_t0_db"], -margin, delta=0.1)
             # positive feedback: the loop gain's phase is 180 degrees at low frequency
-            self.assertAlmostEqual(abs(figures["replica_t0_phase_deg"]), 180.0, delta=1.0)
+            self.assertAlmostEqual(abs(figures["loop_t0_phase_deg"]), 180.0, delta=1.0)
             self.assertAlmostEqual(figures["vx_minus_vout_mv"], 50.0, delta=0.1)
 
     def test_no_cell_fails(self):
@@ -76,8 +81,7 @@ class Margin(unittest.TestCase):
             netlist.write_text("* no oneshot here\n")
             env = dict(os.environ, SIGNOFF_HEADER=str(ROOT / "build" / "models_tt.spice"),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(Path(folder) / "run"), SIGNOFF_VDD="3.3")
-            out = subprocess.run([sys.executable, str(ROOT / "benches" / "oneshot_loop.py")], env=env,
-                                 capture_output=True, text=True, timeout=300)
+            out = subprocess.run(COMMAND, env=env, capture_output=True, text=True, timeout=300)
         self.assertNotEqual(out.returncode, 0)
 
 

@@ -9,8 +9,30 @@ beside them (a leaf's own bench in benches/blocks/, or a bench of signoff/celhys
 **bias: `ready` high at low VIN.** During a fast VIN ramp the output inverters followed VIN before the core's
 current was up, so `ready` rose at about 1 V. Cause: the detector's internal nodes had no defined start and coupled
 up with VIN. Fix: MIM capacitors that hold the detector's gate low and its inverter's input at VIN while VIN ramps
-(CB, CG, CR), so `ready` waits for the current. Now `ready` rises at VIN 2.27 V (10 us ramp) and 2.04 V (1 ms ramp)
-at tt; iref 100.9 nA (benches/bias_start.sp).
+(CB, CG, CR), so `ready` waits for the current. The note below changes how `ready` reads the current.
+
+**bias: `ready` rose with no current.** With the start-up planted dead, `ready` still rose at VIN 1.91 V on a 1 ms
+ramp with the bias current at 0. Cause: the detector compared a copy of `pb` with a copy of `nb`, and with no
+current its inner node `f` followed VIN through the gate capacitance of the diode MR2, so `g` was pulled low.
+Comparing two copies of one current cannot tell zero current from a settled one, and a first repair of that kind
+rose at 0.94 V; a second, with a PMOS diode from `nb`, mirrored junction leakage and read `ready` high at zero
+current at VIN 4.5 V. Fix: one NMOS (MR8, W=1 L=10, gate on `nb`) under MR6, so `g` can only be pulled low
+through 0.4 unit of `nb` against a quarter unit of `pb`. The core's own ratio decides: at low current R1 drops
+almost nothing and MN2 carries up to eight times MN1, so the `pb` side wins and `g` stays high; at the operating
+point the ratio is one and MR8 wins. The switch point is about 44 nA at tt, 33 nA at ss_cold and 60 nA at ff_hot,
+set by R1 itself. The bias still draws 247 nA at tt. `signoff sim signoff/celhys.toml bias_start --corner CORNER`:
+
+| corner | iref, 10 us / 1 ms ramp | iref when `ready` rises | VIN when `ready` rises |
+|---|---|---|---|
+| tt | 100.9 / 100.9 nA | 104.7 / 96.8 nA | 3.03 / 2.12 V |
+| ss_cold | 70.4 / 70.3 nA | 70.4 / 70.4 nA | 2.50 / 2.26 V |
+| ff_hot | 212.6 / 212.6 nA | 154.0 / 138.9 nA | 2.72 / 1.98 V |
+
+With the start-up planted dead `ready` stays low at tt and ss_cold on both ramps, at tt 2.5 and 4.5 V, at ss_cold
+4.5 V and at ff_hot 2.5 V. At ff_hot on the 1 ms ramp the core creeps up on leakage alone, and `ready` rises at
+3.22 V with 161 nA, which is right because the current is then up. The price is a later `ready` on fast ramps:
+`g` now discharges with about 0.15 of the bias current against CG, so on a 10 us ramp `ready` comes at 3.03 V at
+tt (2.27 V before), and at 4.50 V at ss_cold on a ramp to 4.5 V. On slow ramps it still rises near 2.0 V.
 
 **divider: false operating point in `.dc`.** A `.dc` sweep of VOUT put FB at hundreds of volts at some codes.
 Cause: the kit's res_xhigh_po is a behavioural resistor whose voltage term admits a second, wrong solution. Fix in
@@ -21,9 +43,36 @@ the leaf bench: step the gate voltages of the code switches linearly instead of 
 read "high" for good and VOUT rose with no packets. At 2.5 V the same happened after a few crossings. Cause: the
 kit's res_xhigh_po body is R (1 - bp2 + bp2 sqrt(1 + (bq2 Efac V)^2)) with bp2 = -0.1228, which turns negative
 above about 50 V across a short unit (2 kV across RF); a Newton step at the SW edge lands there and the negative
-branch holds itself. Fix: the divider in res_high_po (a linear model), each segment's length chosen to keep its
-resistance at tt (unit 38.32 um, RT 1313.68 um, RF 2302.12 um); the leaf bench gives the same trips (code 16:
-1.80001 V, offset +0.367%, LSB 0.249%, 0.996 uA). The bias keeps its R1 in res_xhigh_po: it carries 90 mV.
+branch holds itself. Fix: the divider in res_high_po (a linear model). The bias keeps its R1 in res_xhigh_po: it
+carries 90 mV.
+
+**divider: segments that could not be matched.** The res_high_po segments had lengths that were no multiple of
+one unit (RT 1313.68 um, RF 2302.12 um), so they could not be drawn common-centroid. The divider is now 122 equal
+units (W 0.69, L 38.32, 18.57 kOhm at tt), with halves and quarters made of two or four units in parallel:
+
+| segment | units |
+|---|---|
+| VOUT to tap | 31 (29 in series and a pair) |
+| tap to FB | 4 |
+| fixed bottom | 64 (58, a pair and a quad) |
+| TEST offset, shorted while `tst` is high | 6 (a pair and a quad) |
+| bits 0 to 4 | 2, 1, 2, 4 and 8 |
+
+The code-16 bottom leg is 67 units against 33.5 above, so FB/VOUT is 0.666747 at tt (0.012% from 2/3); LSB
+0.2478%, TEST offset +0.365%, range -3.54% to +4.14%, worst DNL 0.25 LSB, 0.991 uA at VOUT 1.85 V
+(`ngspice -b benches/blocks/divider.sp`). The tap is now 11.94% of the top leg, so the VOUT detector trips near
+1.65, 1.70 and 1.76 V at codes 0, 16 and 31 (computed from the ratios).
+
+**divider: res_xhigh_po, three attempts.** benches/blocks/divider_resistors.sp sets the cell beside two twins in
+res_xhigh_po of the same 122 units (W 0.69 L 5.9, and W 1.41 L 12.54), with the kit's antenna diodes on FB and the
+tap. The twins read 146 to 172 ppm above the cell at every code; with the short units a plain `.op` lands on a
+false solution at codes 24 to 27 (FB/VOUT 0.17 with TEST low), and the longer units, which move the fold to about
+85 V across a unit, give the true point at all 64 code and TEST settings. In the whole circuit (copies of the
+regulate deck run by hand, bounded at 100,000 points), the short units with the diodes regulated at ff_hot 4.5 V
+(1.80097 V, 16.65 mV, 90.60%, FB at most 1.2113 V, 1119 s) and at ss_cold 2.5 V (1.81485 V, 46.90 mV, 90.49%,
+FB at most 1.2310 V, 689 s), against 2 to 4 minutes a run in res_high_po. The other points, collapse, step and
+trim were not run on any attempt, and the longer units and a `.nodeset` from the divider's own ratios were not run
+in the whole circuit. The divider therefore stays in res_high_po, and the item is open in signoff/pending.
 
 **comparator: too slow.** The first cut took 415 ns at 10 mV overdrive. Cause: the tail of one unit current left
 the output nodes slewing. Fix: tail of 8 units; 130 ns at tt, 209 ns at ss_cold (limit 0.2 us there is still open).
@@ -36,6 +85,20 @@ hysteresis was under 1 mV. Fix: diode loads W=2, cross-coupled W=2.4 (L=1); 5.1 
 zero; the ramp current was set by a device Vth. Fix: a replica-biased local current source enabled with the packet,
 and the ramp current (VIN - VOUT)/R in res_high_po. A start-up resistor that could stay off was replaced so the
 local bias cannot stick at zero.
+
+**oneshot: peak current set by a PMOS threshold.** The ramp ended when C1 had fallen about |Vtp| below VIN, so the
+peak current followed Vtp as well as R1 x C1: 63-66 mA at ff_hot and 90-125 mA at ss_cold. Fix: C1 charges from
+ground with half the replica current, and an NMOS pair ends the ramp against VREF (through about 190 kOhm and
+0.8 pF, with no static path from the pin; the pair's output is held low while `en` is low), so t_on = 2 R1 C1 VREF
+/ (VIN - x). R1 x C1 alone spans a factor of 1.55 between ff_hot and ss_cold (R1 92-113 kOhm, C1 4.3-5.4 pF), most
+of the 75-125 mA window. With C1 at 45 um the peak fell to 69.8 mA at ff_hot, 2.5 V and followed VIN at tt (85.1 mA
+at 2.5 V, 90.4 mA at 3.3 V), because the inductor's and switches' resistance slow the current ramp most when
+VIN - VOUT is small. Fix: M5 at twice M7's current density, so x sits 45-80 mV above VOUT and the on-time grows
+most at low VIN, and C1 at 47 um. K is now 1.10 uV.s at the pins. Regulate gives 100.9 mA at tt 3.3 V, 77.8 mA at
+ff_hot 2.5 V and 121.5 mA at ss_cold 4.5 V (the last by hand on a copy of the signoff deck); the other points come
+from the CI run. The leaf (`ngspice -b benches/blocks/oneshot.sp`): local bias settled 17 ns after `en`, idle
+0.66 nA, 52 uA while enabled at 3.3 V. benches/oneshot_first.sp holds the first on-time after a long idle within
+0.8% of a settled one at ss_cold 2.5 V and 0.02% at ff_hot 4.5 V.
 
 **zcd: late decision.** The first cut's internal pole added 100 ns of delay. Fix: L=0.5 in the gain stage; 44 ns,
 -5.7 mV threshold, 67 ns of blanking after LS turn-on, 12 uA while enabled at tt.
