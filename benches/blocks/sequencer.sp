@@ -30,8 +30,11 @@ vt1 TRIM1 0 0
 vt2 TRIM2 0 0
 vt3 TRIM3 0 0
 vt4 TRIM4 0 1.8
-vvlow vlow 0 0
-xs VIN 0 VOUT nb pb ready cmp ton zc vlow TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 hs_on ls_on pre ar_on os_en zcd_en
+* VOUT detector's inputs: the divider's tap above VREF (VOUT up)
+vtap tap 0 1.35
+vrefs vrefs 0 1.2
+rref vrefs vref 10k
+xs VIN 0 VOUT nb pb ready cmp ton zc tap vref TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 hs_on ls_on pre ar_on os_en zcd_en
 + t0 t1 t2 t3 t4 tst CMP sequencer
 .control
 set num_threads=1
