@@ -242,6 +242,22 @@ current at tt fell from 3.96 to 2.66 uA (`signoff sim signoff/celhys.toml quiesc
 ripple 17.63 against 17.57 mV (both by hand with signoff's start-up file, same cells). `set xtrtol=7` was not
 taken: it moves efficiency by a point and ripple by 4 mV against the tighter default.
 
+## Feedback loops
+
+Every loop in the macro, and how it is shown stable (`signoff sim signoff/celhys.toml BENCH --corner CORNER`):
+
+| loop | kind | shown by | figure at tt / ss_cold / ff_hot |
+|---|---|---|---|
+| bias: beta multiplier (MN1, MN2, R1, MP1, MP2) | positive, gain under one | bias_loop: Tian's injection at MN2's gate, row bias_loop (at least 3 dB) | loop gain -8.6 / -8.8 / -8.5 dB at every frequency, phase 180 degrees |
+| one-shot: replica loop (M5-M7) | positive, gain under one | oneshot_loop: injection at M7's gate, row oneshot_replica_loop (at least 10 dB) | -31.1 / -27.9 / -32.2 dB |
+| converter: comparator, packets, VOUT | hysteretic, no linear loop | regulate, ripple and packets_per_crossing rows | ripple and packets in the CI run |
+
+Neither positive loop has a unity-gain crossover, so there is no phase margin to give: each is stable because its
+loop gain stays below one at every frequency, and the rows hold the distance. The comparator's cross-coupled load,
+the latches of the sequencer and the power stage, and the break-before-make (each switch waiting for the other's
+gate) are bistable by design and have no small-signal operating point to hold. The comparator, the VOUT detector,
+the one-shot's VREF comparator and the ZCD are open-loop amplifiers.
+
 ## Noise at the trim's decision
 
 The trim decides with VOUT held within about one code (4.5 mV at VOUT) of the falling trip, through a divider of
