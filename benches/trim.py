@@ -467,19 +467,49 @@ def prepare_logic(folder):
     link.symlink_to(VVP)
 
 
-def trim(folder, header, netlist, vin):
-    """Run both decks at VIN `vin` in folder; return the figures (a dict)."""
-    prepare_logic(folder)
-    netlist_text = Path(netlist).read_text(errors="replace")
+def common_fields(header, netlist, netlist_text, vin):
     guess = nodeset_lines(divider_guess(netlist_text, 0, 1, VFORCED))
-    common = {"@@HEADER@@": str(header), "@@NETLIST@@": str(netlist), "@@TOP@@": str(TOP), "@@VIN@@": f"{vin:g}",
-              "@@VFORCED@@": f"{VFORCED:g}", "@@NODESET@@": guess}
-    tran_fields = common | {
+    return {"@@HEADER@@": str(header), "@@NETLIST@@": str(netlist), "@@TOP@@": str(TOP), "@@VIN@@": f"{vin:g}",
+            "@@VFORCED@@": f"{VFORCED:g}", "@@NODESET@@": guess}
+
+
+def tran_fields(common):
+    return common | {
         "@@VVP@@": "./trim_fsm.vvp", "@@TSTOP@@": f"{T_STOP:.9g}",
         "@@TRESET@@": f"{T_RESET:.9g}", "@@TRESET5@@": f"{T_RESET + 5e-9:.9g}",
         "@@TSTART@@": f"{T_START:.9g}", "@@TSTART5@@": f"{T_START + 5e-9:.9g}",
         "@@TSTARTE@@": f"{T_START + 2e-6:.9g}", "@@TSTARTE5@@": f"{T_START + 2e-6 + 5e-9:.9g}",
         "@@TRANMEAS@@": tran_meas()}
+
+
+def check_final_fb(fb, code, netlist_text, tolerance=0.01):
+    """FB at the final code, TEST high and VOUT forced, must follow the divider's own ratio at that code; a false
+    operating point of the poly resistors is far off it."""
+    expected = divider_guess(netlist_text, code, 1, VFORCED)["fb"]
+    if not abs(fb / expected - 1) <= tolerance:
+        raise TrimError(f"FB at the final code {code} is {fb:.5f} V in the logic's run, against {expected:.5f} V from "
+                        f"the divider's ratio (a false operating point)")
+
+
+def trim_code(folder, header, netlist, vin):
+    """The logic's deck alone at VIN `vin`: the trimmed code and the decisions taken."""
+    prepare_logic(folder)
+    netlist_text = Path(netlist).read_text(errors="replace")
+    deck = fill(split_template(TEMPLATE.read_text(), "tran"), tran_fields(common_fields(header, netlist, netlist_text, vin)))
+    logs = run_decks(folder, {"trim_tran.sp": deck})
+    fsm_values = parse_measures(logs["trim_tran.sp"], FSM_NAMES)
+    code, done, decisions = decode_fsm(fsm_values)
+    if not done:
+        raise TrimError(f"the trim logic never said done (code {code}, {decisions} decisions)")
+    check_final_fb(fsm_values["fsm_fb"], code, netlist_text)
+    return code, decisions
+
+
+def trim(folder, header, netlist, vin):
+    """Run both decks at VIN `vin` in folder; return the figures (a dict)."""
+    prepare_logic(folder)
+    netlist_text = Path(netlist).read_text(errors="replace")
+    common = common_fields(header, netlist, netlist_text, vin)
     pins, test, vout = schedule()
     sweep_fields = common | {"@@TSTOP@@": f"{T_SWEEP_STOP:.9g}", "@@PWLTEST@@": pwl_text(test),
                              "@@PWLVOUT@@": pwl_text(vout), "@@FBMEAS@@": fb_meas(),
@@ -487,7 +517,7 @@ def trim(folder, header, netlist, vin):
     sweep_fields |= {f"@@PWL{k}@@": pwl_text(points) for k, points in enumerate(pins)}
     template = TEMPLATE.read_text()
     (folder / "trim_ramp.txt").unlink(missing_ok=True)
-    logs = run_decks(folder, {"trim_tran.sp": fill(split_template(template, "tran"), tran_fields),
+    logs = run_decks(folder, {"trim_tran.sp": fill(split_template(template, "tran"), tran_fields(common)),
                               "trim_sweep.sp": fill(split_template(template, "sweep"), sweep_fields)})
 
     fsm_values = parse_measures(logs["trim_tran.sp"], FSM_NAMES)

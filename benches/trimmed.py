@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """trimmed: mean VOUT after trim, as a command bench (the Celhys architecture, Benches and rows: trimmed).
 
-One run is one sample at one corner. It trims the macro at VIN 3.3 V as the trim bench does (benches/trim.py:
-the trim logic in d_cosim against the transistors, armed, TEST high, VOUT forced to 1.800 V), then runs the
+One run is one sample at one corner. It trims the macro at VIN 3.3 V with the trim bench's logic deck
+(benches/trim.py: the trim logic in d_cosim against the transistors, armed, TEST high, VOUT forced to 1.800 V;
+the sweep for the ideal code is the trim bench's alone), then runs the
 regulate bench (benches/regulate.sp, unchanged but for its models, cells and the parameters vdd and code) at the
 corner's VIN with the trimmed code, on the same sample: the same header (models and seed) and the same cells, and
 the macro as the only subcircuit instance of every deck. It prints
@@ -94,8 +95,7 @@ def main(argv=None):
     args = trim.arguments(argv, __doc__.split("\n")[0])
     folder, header, netlist, vdd = trim.setup(args, "trimmed")
     # the header's models and seed serve both; the trim runs at its own VIN through vin_trim
-    result = trim.trim(folder, header, netlist, VIN_TRIM)
-    code = result["code"]
+    code, _ = trim.trim_code(folder, header, netlist, VIN_TRIM)
     deck = folder / "trimmed_regulate.sp"
     deck.write_text(regulate_deck(REGULATE.read_text(), header, netlist, code))
     log = folder / "trimmed_regulate.log"

@@ -255,6 +255,15 @@ class DividerGuess(unittest.TestCase):
         self.assertAlmostEqual(trim.divider_guess(DIVIDER, 1, 0, 1.8)["fb"], 1.8 * 3 / 7, places=6)
         self.assertAlmostEqual(trim.divider_guess(DIVIDER, 2, 0, 1.8)["fb"], 0.9, places=6)
 
+    def test_final_fb_follows_the_ratio(self):
+        # code 1 with TEST high: FB = 1.800 x 3/7 = 0.77143 V; within 1% passes, a false point at a fifth fails, and
+        # so does the code-2 value read against code 1
+        trim.check_final_fb(0.77143, 1, DIVIDER)
+        trim.check_final_fb(0.77143 * 1.009, 1, DIVIDER)
+        for fb in (0.77143 * 0.2, 0.77143 * 1.02, 0.9, float("nan")):
+            with self.assertRaises(trim.TrimError, msg=fb):
+                trim.check_final_fb(fb, 1, DIVIDER)
+
     def test_missing_or_other_ports_fail(self):
         with self.assertRaises(trim.TrimError):
             trim.divider_guess(DIVIDER.replace("divider", "other"), 0, 1, 1.8)
