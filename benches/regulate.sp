@@ -78,6 +78,9 @@ iload VOUT 0 {iload}
 .option method=gear
 * KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
 .option klu
+* the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
+* zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
+.ic v(xdut.xbias.su)=0
 .control
 set num_threads=1
 save cnt5 VOUT VIN SW i(vmeas) i(lind) xdut.cmpd xdut.hs_on xdut.ls_on xdut.pre xdut.boot xdut.sw_i xdut.xps.hg xdut.xps.lsg xdut.zcd_en

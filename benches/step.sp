@@ -83,6 +83,9 @@ bload VOUT 0 i = {ilo} + {ihi - ilo}*v(trig)
 .option method=gear
 * KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
 .option klu
+* the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
+* zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
+.ic v(xdut.xbias.su)=0
 .control
 set num_threads=1
 save VOUT trig i(lind) xdut.hs_on xdut.cmpd xdut.pre xdut.boot xdut.sw_i

@@ -8,11 +8,11 @@ cold-starts from VIN alone, with an on-chip bootstrapped NMOS high side.
 
 ## What sets it apart
 
-- **Constant peak current at any VIN.** The one-shot sets the on-time to K/(VIN - VOUT) with K = L x Ipk =
-  1.0 uV.s: a current (VIN - VOUT)/R into a MIM capacitor, started when SW is sensed high. Every packet then carries
-  about the same peak current from 2.5 to 4.5 V (regulate, tt, in the CI run named under Results: 81 mA at
-  2.5 V, 90 mA at 3.3 V, 93 mA at 4.5 V),
-  so ripple and efficiency hold across the storage capacitor's range with no current sensor in the power path.
+- **Constant peak current at any VIN.** The one-shot sets the on-time to K/(VIN - VOUT) with K = L x Ipk near
+  1.0 uV.s: a current (VIN - VOUT)/R1 into a MIM capacitor, started when SW is sensed high and ended by a
+  comparator against VREF, so only R1 x C1 sets K. Every packet then carries about the same peak current from 2.5
+  to 4.5 V (row packet_peak, figures under Results), so ripple and efficiency hold across the storage capacitor's
+  range with no current sensor in the power path.
 - **Packet-only power for the fast blocks.** The one-shot and the zero-current comparator draw current only inside
   a packet (enabled with it, each with a local fast bias); in idle only the bias, the comparator, the divider and
   the receivers draw, whatever the load.
@@ -29,10 +29,11 @@ cold-starts from VIN alone, with an on-chip bootstrapped NMOS high side.
  VREF --->+------------+ cmpd |  logic,   | ar_on          | refresh, anti-ring  |   (anti-ring) 20 mOhm
  (1.2 V)  | comparator |----->|  armed    |--------------->| HS + LS g5v0d10v5   |            |
  FB ----->+------------+      |  latch,   | os_en  +---------+ ton   (swh: SW high)          |
-   ^                          |  TEST and |------->| oneshot |-----> sequencer   <- VIN, VOUT |
+   ^                          |  TEST and |------->| oneshot |-----> sequencer <- VIN, VOUT, VREF
  +---------+ code (gated)     |  TRIM     | zcd_en +-----+   zc                               |
  | divider |<-----------------|  receivers|------->| zcd |-----> sequencer     <- SW        |
- +---------+                  +-----------+        +-----+                                  |
+ +---------+ tap ------------>|  VOUT det.|        +-----+                                  |
+                              +-----------+                                                 |
    ^ VOUT ------------------------------------------------------------------------------------+
  TRIM[4:0], TEST (1.8 V logic) -> sequencer;  sequencer -> CMP (1.8 V logic, supplied from VOUT)
 ```
@@ -41,7 +42,7 @@ The seven leaves are xschem schematics in xschem/ (bias, comparator, divider, on
 sequencer); the top level is hand-written SPICE, spice/celhys.spice, with estimated metal resistance on the power
 nets and estimated wire capacitance on the small nets. The trim logic is rtl/trim_fsm.sv, run inside ngspice
 through d_cosim. Design notes, with each design failure met and its fix, are in doc/design-notes.md; the design
-review's findings and where they stand are in doc/review.md.
+review's findings and where they stand are in doc/design_review.rst.
 
 ## Results
 
