@@ -4,6 +4,7 @@
 #   make corners                  every bench at every corner (signoff run, whole)
 #   make mc                       the trim bench on 5 fixed mismatch seeds at each corner
 #   make blocks                   each leaf's own short bench at tt
+#   make crossings                the leaf benches at the corner crossings, into doc/crossings.md
 #   make test                     what CI runs: netlists, the logic, measurement tests, signoff run on each
 #                                 configuration in signoff/
 SHELL      := /bin/bash
@@ -53,6 +54,11 @@ trim: netlists rtl
 
 blocks: netlists
 	@set -e; for b in benches/blocks/*.sp; do echo "== $$b"; ngspice -b $$b 2>&1 | grep -E '^[a-z_0-9]+ = |bench: ' ; done
+
+# One ngspice at a time, on one thread.
+.PHONY: crossings
+crossings: netlists
+	PDK_ROOT=$(PDK_ROOT) python3 benches/crossings.py
 
 # The regulate bench at tt and VIN 3.3 V through signoff (its models and cells), then its three main figures.
 SIMTYP_LOG := build/signoff/celhys.sim.regulate/spec/regulate/tt_vdd_3.3/run.log
