@@ -232,10 +232,17 @@ C {devices/lab_pin.sym} 340 1440 0 1 {name=l142 lab=GND}
 T {M20: trip load} 260 1485 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 1440 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1410 0 1 {name=l143 lab=d}
-C {devices/lab_pin.sym} 620 1440 0 0 {name=l144 lab=gob}
+C {devices/lab_pin.sym} 620 1440 0 0 {name=l144 lab=enb}
 C {devices/lab_pin.sym} 660 1470 0 1 {name=l145 lab=GND}
 C {devices/lab_pin.sym} 660 1440 0 1 {name=l146 lab=GND}
-T {M21: clears the trip while go is low} 580 1485 0 0 0.15 0.15 {}
+T {M21: clears the trip when the one-shot is disabled} 580 1485 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 1600 0 0 {name=M37 L=2 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1570 0 1 {name=l900 lab=VIN}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l901 lab=db}
+C {devices/lab_pin.sym} 660 1630 0 1 {name=l902 lab=d}
+C {devices/lab_pin.sym} 660 1600 0 1 {name=l903 lab=VIN}
+T {M37: holds the trip to the packet's end, weaker than M21. A ton that ended as SW fell could end before the
+sequencer's OFF latch had flipped (seen at ff_hot, 4.5 V: HS off, LS never on, the packet stuck)} 580 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 1440 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1410 0 1 {name=l147 lab=VIN}
 C {devices/lab_pin.sym} 940 1440 0 0 {name=l148 lab=d}

@@ -10,7 +10,8 @@ vvin  VIN 0 dc {vdd}
 vvos  vos 0 dc 1.8
 rvos  vos VOUT 10
 * en/go: VIN-level CMOS-like drive, 5 ns edges, through 1 kOhm
-ven   enc 0 pulse(0 1 100n 5n 5n 8100n 40u)
+* one enable for each packet, as the sequencer gives: the trip holds until the enable falls
+ven   enc 0 pwl(0 0 100n 0 105n 1 4300n 1 4305n 0 4400n 0 4405n 1 8300n 1 8305n 0)
 vgo   goc 0 pwl(0 0 200n 0 205n 1 4200n 1 4205n 0 4500n 0 4505n 1 8100n 1 8105n 0)
 ben   ens 0 v = v(VIN)*v(enc)
 bgo   gos 0 v = v(VIN)*v(goc)
@@ -54,13 +55,13 @@ while i < 5
   meas tran tton when v(ton)=$&half rise=1
   meas tran tgo2 when v(go)=$&half rise=2
   meas tran tton2 when v(ton)=$&half rise=2
-  meas tran tgof when v(go)=$&half fall=1
+  meas tran tenf when v(en)=$&half fall=1
   meas tran ttof when v(ton)=$&half fall=1
   let tn[i] = (tton - tgo)*1e9
   let k[i] = tn[i]*1e-3*(vi - vo)
   if i = 0
     let misc[0] = (tton2 - tgo2)*1e9
-    let misc[1] = (ttof - tgof)*1e9
+    let misc[1] = (ttof - tenf)*1e9
     meas tran ivin avg i(vvin) from=110n to=8100n
     meas tran ivos avg i(vvos) from=110n to=8100n
     meas tran jvin avg i(vvin) from=18u to=20u

@@ -242,6 +242,26 @@ current at tt fell from 3.96 to 2.66 uA (`signoff sim signoff/celhys.toml quiesc
 ripple 17.63 against 17.57 mV (both by hand with signoff's start-up file, same cells). `set xtrtol=7` was not
 taken: it moves efficiency by a point and ripple by 4 mV against the tighter default.
 
+**The settled-start decks found the bias dead.** With the repaired `ready` detector, the trimmed bench at tt
+trimmed to code 31 (VOUT 1.877 V), and the trim bench's sweep at tt found CMP high at the top of its VOUT ramp.
+Cause: those decks start from an operating point with VIN already up, and the beta multiplier has a second,
+near-zero state (nb at 0.39 V against 0.86 V) that the operating point can take once the start-up injector is off
+(its capacitor CS charged to VIN). On silicon the injector fires on every VIN ramp, and after a dip CS follows VIN
+down through MS2's drain diode, so it fires again; the bias_start and startup benches show both ramps. Fix in the
+decks that start settled (regulate, step, collapse, quiescent and the trim decks): `.ic` of the start-up capacitor
+at 0 V, the state after power-up, so the injector runs during the operating point and turns off in the first
+microseconds of the transient. The same trim deck then trims to code 15, as the trim bench does.
+
+**A packet stuck with the HS off (regulate, ff_hot, VIN 4.5 V).** The third crossing of the run never ended: the
+packet latch stayed set, hs_on stayed high, but the HS was off and VOUT fell for the rest of the run. In one 2.3 ns
+time step the one-shot's ton rose, the sequencer's OFF latch rose to 4.3 V, the HS turned off and SW fell, which
+reset the one-shot's ramp and ended ton; the OFF latch had not regenerated and fell back, so the LS never turned
+on, and the power stage, which sets its HS latch only on a new request, waited for good. Cause: ton ended as soon
+as SW fell, another set pulse that ends itself. Fix: the one-shot holds its trip (M37, a weak PMOS on d) until its
+enable falls at the end of the packet, and M21 clears it from the enable instead of from `go`, so the OFF latch
+sees a level. Every packet has its own enable, so nothing else changes; the leaf bench now gives each packet its
+own enable and measures the reset from the enable's fall (1.05 ns).
+
 ## Feedback loops
 
 Every loop in the macro, and how it is shown stable (`signoff sim signoff/celhys.toml BENCH --corner CORNER`):
