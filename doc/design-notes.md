@@ -297,19 +297,17 @@ keeps every divider switch off, because a fully-on nfet_g5v0d10v5 gives negative
 kit's res_high_po does make thermal noise in `.noise` (a single 188 kOhm unit: 56.0 nV/rtHz against 55.9 from
 4kTR). This is an estimate from `.noise`, not a transient result.
 
-## Open after the CI run on commit 0a67875
+## Open
 
-**VIN 4.5 V, tt, two of five mismatch samples lose regulation (trimmed bench).** Samples 2 and 5 (codes 9 and
-11) give a mean VOUT of 1.760 and 1.758 V with efficiency 14-18%, 125-207 mV of ripple, 14-23 packets a crossing,
-a packet ended at -295 mA and BOOT at 10.78 V. The nominal sample at 4.5 V regulates (1.8015 V, 87.9%). Not
-analysed yet: the numbers point to packets that end on a false zero crossing or an HS turn-on while the LS
-conducts. Listed.
+**A packet that ends with the LS off (regulate, ff_hot, 3.3 V).** The run regulates (1.8037 V, 88.6%), but one
+packet in its window ends with its inductor current at 67 mA: within one 2.2 ns time step the packet latch fell,
+the OFF latch rose, and ton and zc show no pulse at any accepted point, so the LS never turned on, the body diode
+carried the current and the next packet started from 38 mA and peaked at 114 mA (deadtime_ns then reads 717 ns).
+It is the same kind of event as the two above, several latches moving inside one step, and it is not yet known
+whether a pulse in the circuit or the time step causes it. Listed in signoff/pending.
 
-**The trim's sweep is not settled on some runs.** The trim bench's sweep deck reads FB at each code twice and
-fails when it moved between the reads: 0.67 mV at code 8 on the nominal sample at tt, and at code 16 on one ff_hot
-sample, so trim_error and trim_decisions at tt and several trimmed runs have no value. Not analysed yet. Listed.
+**Crossings.** The leaf benches miss some of their own limits at the crossings of doc/crossings.md (comparator
+hysteresis and current, divider current, one-shot on-time against R1 x C1, idle currents at 85 C); listed in
+signoff/pending.
 
-**CI time.** The whole `.ci/run` took 62 minutes on 8 cores against the 30 aimed at: the trimmed bench's 36
-runs (each a trim and a regulate run) take about 25 minutes of wall time, and the startup bench at ff_hot over 30
-minutes on its own (about 170 packets to charge VOUT from 0 V, each resolved to nanoseconds). Closed-loop runs
-start settled and count crossings (regulate); the start-up run cannot.
+**The divider in res_xhigh_po.** See the divider notes above; listed in signoff/pending.
