@@ -65,8 +65,6 @@ vms sw_r vh 0
 * gmin stepping first: a direct Newton step can overflow in the bias's res_xhigh_po (an error voids the run)
 .option noopiter
 .option method=gear
-* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
-.option klu
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
 * zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
 .ic v(xdut.xbias.su)=0

@@ -76,8 +76,6 @@ iload VOUT 0 {iload}
 * Gear integration: with the trapezoidal rule the logic's latch nodes rang from point to point (+-4 V) at the
 * SW edges at VIN 4.5 V and set and reset the packet latch falsely.
 .option method=gear
-* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
-.option klu
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
 * zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
 .ic v(xdut.xbias.su)=0

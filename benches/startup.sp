@@ -103,8 +103,6 @@ aedac [endq] [runend] pordac
 .option noopiter
 * Gear integration: the trapezoidal rule rings the logic's latch nodes at the SW edges (as in the regulate bench)
 .option method=gear
-* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
-.option klu
 .control
 set num_threads=1
 save VOUT VIN VREF i(vmeas) i(lind) xdut.cmpd xdut.pre xdut.ready xdut.xseq.armed por runend xdut.boot xdut.sw_i

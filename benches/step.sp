@@ -81,8 +81,6 @@ bload VOUT 0 i = {ilo} + {ihi - ilo}*v(trig)
 .option noopiter
 * Gear integration: the trapezoidal rule rings the logic's latch nodes at the SW edges (as in the regulate bench)
 .option method=gear
-* KLU: a fifth less time, figures unmoved (regulate, tt, 3.3 V: efficiency 91.25 -> 91.18%, ripple 17.57 -> 17.63 mV)
-.option klu
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
 * zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
 .ic v(xdut.xbias.su)=0

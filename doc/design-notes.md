@@ -196,10 +196,11 @@ that VOUT returns to its set point (row restart_after_collapse).
 
 ## Start-up
 
-**A 424 mA peak into the VIN pin at start-up (open).** In the startup bench at tt the VIN pin draws 424 mA for a
-moment, 3.4 us after `armed` rises, while the inductor peaks at 163 mA; the regulate bench peaks at 93 mA. The
-cause is not known yet (a refresh inrush into C_boot on the first precharge after arming, or an HS/LS overlap);
-no row fails on it. Listed in signoff/pending.
+**A 424 mA peak into the VIN pin at start-up.** In the startup bench at tt the VIN pin drew 424 mA for a moment,
+3.4 us after `armed` rose, against a 163 mA inductor peak. It came from the precharge retriggers (see the
+precharge note below): after that fix the VIN pin's peak equals the inductor's, 185 mA at tt, 236 mA at ss_cold and
+144 mA at ff_hot (startup bench, CI run on commit c511380). The inductor peaks that high only in the first
+packets from an empty output, where VOUT is low and each packet starts before the last one's current has ended.
 
 **The first packets at start-up peak high.** The first packet at VIN 2.1 V peaks at 165 mA (on-time 900 ns
 against K/(VIN - VOUT) = 476 ns), the next ones 150 down to 109 mA: the one-shot's local bias is not settled in
@@ -237,10 +238,16 @@ eight bias units and its output stage, for a decision that needs no speed. Fix: 
 sequencer (a five-transistor amplifier on one bias unit and a Schmitt trigger, tap against VREF). Quiescent
 current at tt fell from 3.96 to 2.66 uA (`signoff sim signoff/celhys.toml quiescent --corner tt`).
 
-**Run time.** `.option klu` in the closed-loop and trim decks: regulate at tt, 3.3 V took 6 min 16 s against
-8 min 01 s on a loaded machine, with mean VOUT 1.80363 against 1.80375 V, efficiency 91.18 against 91.25% and
-ripple 17.63 against 17.57 mV (both by hand with signoff's start-up file, same cells). `set xtrtol=7` was not
-taken: it moves efficiency by a point and ripple by 4 mV against the tighter default.
+**Run time, and why the decks do not use KLU.** `.option klu` cut regulate at tt, 3.3 V from 8 min 01 s to
+6 min 16 s on a loaded machine with the figures unmoved (mean VOUT 1.80375 against 1.80363 V, efficiency 91.25
+against 91.18%, ripple 17.57 against 17.63 mV). It was taken into every closed-loop deck, and the CI run that
+followed showed three runs in which several latches moved inside one 2 ns step and the packet went wrong: at
+ff_hot, 3.3 V a packet ended with 67 mA in the inductor and no LS turn-on (peak 114 mA, dead time read 717 ns); at
+ff_hot, 4.5 V before the one-shot held its trip, and at ss_cold, 2.5 V on the trimmed code 15 after it, a packet
+stuck with the HS off. The same decks without KLU regulate: 83.6 mA and 7.8 ns at ff_hot, 3.3 V, and crossings at
+42, 205 and 304 us at ss_cold, 2.5 V, code 15 (copies of the CI run's decks run by hand). KLU is therefore out of
+the decks. `set xtrtol=7` was not taken either: it moves efficiency by a point and ripple by 4 mV against the
+tighter default.
 
 **The settled-start decks found the bias dead.** With the repaired `ready` detector, the trimmed bench at tt
 trimmed to code 31 (VOUT 1.877 V), and the trim bench's sweep at tt found CMP high at the top of its VOUT ramp.
@@ -257,7 +264,8 @@ packet latch stayed set, hs_on stayed high, but the HS was off and VOUT fell for
 time step the one-shot's ton rose, the sequencer's OFF latch rose to 4.3 V, the HS turned off and SW fell, which
 reset the one-shot's ramp and ended ton; the OFF latch had not regenerated and fell back, so the LS never turned
 on, and the power stage, which sets its HS latch only on a new request, waited for good. Cause: ton ended as soon
-as SW fell, another set pulse that ends itself. Fix: the one-shot holds its trip (M37, a weak PMOS on d) until its
+as SW fell, another set pulse that ends itself. The event was seen with KLU in the decks (see run time below),
+which let the latches move inside one step; the hold removes the race whatever the solver. Fix: the one-shot holds its trip (M37, a weak PMOS on d) until its
 enable falls at the end of the packet, and M21 clears it from the enable instead of from `go`, so the OFF latch
 sees a level. Every packet has its own enable, so nothing else changes; the leaf bench now gives each packet its
 own enable and measures the reset from the enable's fall (1.05 ns).
@@ -298,13 +306,6 @@ kit's res_high_po does make thermal noise in `.noise` (a single 188 kOhm unit: 5
 4kTR). This is an estimate from `.noise`, not a transient result.
 
 ## Open
-
-**A packet that ends with the LS off (regulate, ff_hot, 3.3 V).** The run regulates (1.8037 V, 88.6%), but one
-packet in its window ends with its inductor current at 67 mA: within one 2.2 ns time step the packet latch fell,
-the OFF latch rose, and ton and zc show no pulse at any accepted point, so the LS never turned on, the body diode
-carried the current and the next packet started from 38 mA and peaked at 114 mA (deadtime_ns then reads 717 ns).
-It is the same kind of event as the two above, several latches moving inside one step, and it is not yet known
-whether a pulse in the circuit or the time step causes it. Listed in signoff/pending.
 
 **Crossings.** The leaf benches miss some of their own limits at the crossings of doc/crossings.md (comparator
 hysteresis and current, divider current, one-shot on-time against R1 x C1, idle currents at 85 C); listed in
