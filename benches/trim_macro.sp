@@ -46,6 +46,8 @@ rind lx VOUT 1.57
 ccmp CMP 0 50f
 * Gear integration: with the trapezoidal rule the CMP buffer's output rang from point to point after the flip
 .option method=gear
+* KLU: in TEST mode no packet runs, and it saves a fifth of the time; the switching decks run without it
+.option klu
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
 * zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
 .ic v(xdut.xbias.su)=0
