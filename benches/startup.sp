@@ -103,6 +103,10 @@ aedac [endq] [runend] pordac
 .option noopiter
 * Gear integration: the trapezoidal rule rings the logic's latch nodes at the SW edges (as in the regulate bench)
 .option method=gear
+* KLU keeps the longest run of CI (ff_hot, about 50 minutes) within bounds. In other switching decks it let latch
+* events happen inside one time step (regulate, ff_hot, 3.3 V); this deck met every row with it at every corner
+* and showed no such event (CI run on commit c511380)
+.option klu
 .control
 set num_threads=1
 save VOUT VIN VREF i(vmeas) i(lind) xdut.cmpd xdut.pre xdut.ready xdut.xseq.armed por runend xdut.boot xdut.sw_i

@@ -4,7 +4,8 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
-Statuses are from the CI run named under the table; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
+Statuses are from `.ci/run` on a clean clone of commit dbed6c3 (2026-12-23), whose figures are in
+doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
 one bench at one corner.
 
 .. list-table::
@@ -22,80 +23,80 @@ one bench at one corner.
      - serious
      - Precharge only after an idle, never between back-to-back packets; one-shot resistor in res_high_po.
      - startup_settle, startup_peak
-     - STATUS_R1
+     - met: startup_settle and startup_peak at every corner (doc/corners.md)
    * - R2
      - A second packet per crossing breaks 50 mV of ripple at VIN 2.5 V, ss_cold.
      - serious
      - Comparator of 130 ns at tt (tail of eight units); blanking longer than its delay.
      - ripple; regulate prints packets_per_crossing
-     - STATUS_R2
+     - met: ripple at most 50 mV at every corner and VIN; ss_cold 2.5 V is the worst (doc/corners.md)
    * - R3
      - The trim centres the valley of the ripple while the rows judge the mean.
      - margin
      - TEST offset segment in the divider (+0.365% of VOUT), switched in only during the trim.
      - vout_trimmed, vout_trimmed_mismatch
-     - STATUS_R3
+     - met where the trim runs: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run; the 1% stretch is missed on some samples
    * - R4
      - CI cannot finish in 30 minutes (ringing idle, long closed-loop runs).
      - process
      - Anti-ring switch in idle; settled starts; a fixed count of crossings; KLU.
      - .ci/run prints its wall time
-     - STATUS_R4
+     - open: .ci/run takes well over the 30 minutes aimed at (wall time in doc/design-notes.md)
    * - R5
      - The floating HS latch wakes on at power-up and turns the HS on in reset or in precharge.
      - serious
      - Reset-dominant latch with a BOOT-SW UVLO clamp; HS held in reset while ``ready`` is low.
      - startup bench presets the latch on with C_boot empty
-     - STATUS_R5
+     - met: the startup bench wakes the latch on with C_boot empty at every corner
    * - R6
      - TEST and TRIM come from logic powered by the rising rail: TEST=1 locks start-up, code 31 overshoots.
      - serious
      - ``armed`` latch in the VIN domain; TRIM reads 0 and TEST is ignored until FB first passes the code-0 trip.
      - startup bench drives TEST and code 31 until a 1.6 V POR
-     - STATUS_R6
+     - met: startup rows and restart_after_collapse at every corner
    * - R7
      - A 1.8 V TEST cannot drive VIN-domain CMOS at 4.5 V.
      - serious
      - NMOS pull-down receivers with 50 nA loads and a Schmitt trigger, pins pulled down.
      - trim rows at every corner; quiescent
-     - STATUS_R7
+     - met: the trim reads TEST and TRIM at every corner; quiescent 2.65 uA at code 16
    * - R8
      - HS and LS overlap at ss_cold because the dead time sits upstream of unequal paths.
      - serious
      - Adaptive break-before-make in the power stage, each switch sensing the other's gate.
      - efficiency; regulate prints deadtime_ns
-     - STATUS_R8
+     - met: efficiency at every corner; dead time 7-11 ns gate to gate
    * - R9
      - ZCD and one-shot start from zero bias when enabled; ``zc`` is not blanked.
      - serious
      - Local fast bias enabled with the packet; ``zc`` blanked 67 ns after LS turn-on.
      - packet_peak, oneshot_first_packet; regulate prints i_zc_ma
-     - STATUS_R9
+     - met: packet_peak and oneshot_first_packet at every corner and VIN
    * - C1
      - VOUT collapses with VIN up: ``armed`` stays set and a false TEST stops packets for good.
      - serious
      - A VOUT detector clears ``armed`` while TEST reads high.
      - restart_after_collapse (benches/collapse.sp)
-     - STATUS_C1
+     - fixed: restart_after_collapse met at every corner
    * - C2
      - The start-up error was taken against the run's own late mean, so a start stuck at the code-0 set point
        passed.
      - serious
      - The set point comes from a settled regulate run at the same corner, VIN and code.
      - startup_settle (benches/startup.py)
-     - STATUS_C2
+     - fixed: startup_settle against the regulate bench's set point, met at every corner
    * - C3
      - A reference that rises after ``ready`` sets ``armed`` at VOUT near 0.87 V.
      - serious
      - VREF's start-up timing stated at the pin (within 1% once VIN passes 1.8 V); the startup bench delays VREF.
      - startup rows
-     - STATUS_C3
+     - fixed at the pin; startup rows met with VREF delayed
    * - C4
      - Three packet periods misread efficiency when a crossing fires two packets.
      - margin
      - The window runs between falling-trip crossings and no efficiency is printed when VOUT differs at its ends.
      - tests/test_regulate_meas.py; efficiency
-     - STATUS_C4
+     - already handled; tests/test_regulate_meas.py passes
    * - P1
      - The precharge retriggers: five precharges in one crossing at tt, VIN 4.5 V, -153 mA, BOOT 10.36 V; eleven
        on one mismatch sample, -395 mA, BOOT 10.78 V, regulation lost.
@@ -103,55 +104,55 @@ one bench at one corner.
      - The delay line runs from the packet latch alone, so the ``stale`` latch's reset is a level held to the
        packet's end.
      - reverse_current rows and node rows of every closed-loop bench; precharges printed
-     - STATUS_P1
+     - fixed: one precharge a crossing; reverse_current met in regulate, step, startup and collapse at every corner and on the trimmed nominal sample; open on two mismatch samples at ss_cold, 4.5 V (-76 and -70 mA, the precharge's length at 70 nA of bias), listed
    * - P2
      - The one-shot trips on a PMOS threshold, so the peak current runs 63-66 mA at ff_hot and 90-125 mA at ss_cold.
      - margin
      - An NMOS comparator against VREF ends the ramp; only R1 x C1 sets K.
      - packet_peak, oneshot_first_packet
-     - STATUS_P2
+     - fixed: packet_peak 79-114 mA over every corner and VIN; oneshot_first_packet within 1%
    * - P3
      - ``ready`` rises with no bias current when the start-up is dead.
      - serious
      - ``ready`` follows the mirrored bias current.
      - bias_start, iref_at_ready, and the planted start-up fault against both
-     - STATUS_P3
+     - fixed: iref_at_ready met at every corner; the planted start-up fault fails bias_start and iref_at_ready
    * - P4
      - Quiescent current 3.96 uA against 4 uA.
      - margin
      - The VOUT detector is a five-transistor amplifier on one bias unit instead of a second comparator.
      - quiescent
-     - STATUS_P4
+     - fixed: quiescent 2.65 uA at tt
    * - P5
      - CI took 62 minutes against the 30 aimed at.
      - process
      - KLU in the closed-loop decks (compared with a run without it); higher peak current at ff_hot shortens
        start-up.
      - .ci/run wall time
-     - STATUS_P5
+     - open: KLU was taken and then kept only in the trim decks, because it made latch events inside one time step in the switching decks; the run still takes over 90 minutes
    * - P6
      - The divider is in res_high_po, not the specification's res_xhigh_po.
      - departure
      - Three attempts at res_xhigh_po in the whole circuit; the divider stays res_high_po, built from 122 equal
        units.
      - benches/blocks/divider_resistors.sp; signoff/pending
-     - STATUS_P6
+     - open (tool): three attempts recorded in signoff/pending; none run at every corner and sample, so the divider stays res_high_po
    * - P7
      - The device ratings were checked only in the regulate bench.
      - serious
      - Every closed-loop bench prints vboot_max, vboot_sw_max and vsw_max over the whole run.
      - boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed
-     - STATUS_P7
+     - fixed: boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed met at every corner and sample
    * - P8
      - No feedback loop was shown stable.
      - margin
      - The loops are listed in the design notes; the one-shot's replica loop is a positive loop whose gain stays
        far below 0 dB.
      - oneshot_replica_loop
-     - STATUS_P8
+     - fixed: bias_loop and oneshot_replica_loop met at every corner
    * - P9
      - No noise estimate at the trim's decision.
      - margin
      - Estimate from ``.noise`` of the comparator with the divider at the trip.
      - benches/blocks/comparator_noise.sp (design notes)
-     - STATUS_P9
+     - estimate in the design notes: about 0.05 code rms integrated to 1 MHz at every corner

@@ -246,7 +246,9 @@ ff_hot, 3.3 V a packet ended with 67 mA in the inductor and no LS turn-on (peak 
 ff_hot, 4.5 V before the one-shot held its trip, and at ss_cold, 2.5 V on the trimmed code 15 after it, a packet
 stuck with the HS off. The same decks without KLU regulate: 83.6 mA and 7.8 ns at ff_hot, 3.3 V, and crossings at
 42, 205 and 304 us at ss_cold, 2.5 V, code 15 (copies of the CI run's decks run by hand). KLU is therefore out of
-the switching decks; the trim decks keep it, since no packet runs in TEST mode. `set xtrtol=7` was not taken either: it moves efficiency by a point and ripple by 4 mV against the
+the switching decks but the start-up deck; the trim decks keep it, since no packet runs in TEST mode, and the
+start-up deck keeps it because its run at ff_hot (about 50 minutes with KLU) is the longest of CI and ends it, and
+with KLU it met every row at every corner with no such event. `set xtrtol=7` was not taken either: it moves efficiency by a point and ripple by 4 mV against the
 tighter default.
 
 **The settled-start decks found the bias dead.** With the repaired `ready` detector, the trimmed bench at tt
