@@ -4,7 +4,7 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
-Statuses are from `.ci/run` on a clean clone of commit dbed6c3 (2026-12-23), whose figures are in
+Statuses are from `.ci/run` on a clean clone of commit afa482d (2026-12-23), whose figures are in
 doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
 one bench at one corner.
 
@@ -39,7 +39,7 @@ one bench at one corner.
    * - R4
      - CI cannot finish in 30 minutes (ringing idle, long closed-loop runs).
      - process
-     - Anti-ring switch in idle; settled starts; a fixed count of crossings; KLU.
+     - Anti-ring switch in idle; settled starts; a fixed count of crossings; KLU in the trim and start-up decks.
      - .ci/run prints its wall time
      - open: .ci/run takes well over the 30 minutes aimed at (wall time in doc/design-notes.md)
    * - R5
@@ -126,10 +126,11 @@ one bench at one corner.
    * - P5
      - CI took 62 minutes against the 30 aimed at.
      - process
-     - KLU in the closed-loop decks (compared with a run without it); higher peak current at ff_hot shortens
-       start-up.
+     - KLU in the trim and start-up decks (compared with runs without it); the trimmed bench runs the logic's deck
+       alone; a higher peak current at ff_hot shortens start-up.
      - .ci/run wall time
-     - open: KLU was taken and then kept only in the trim decks, because it made latch events inside one time step in the switching decks; the run still takes over 90 minutes
+     - open: KLU is kept only in the trim and start-up decks, because it made latch events inside one time
+       step in the other switching decks; the run still takes over 90 minutes
    * - P6
      - The divider is in res_high_po, not the specification's res_xhigh_po.
      - departure

@@ -211,13 +211,13 @@ T {M16: clamp ramp sink, long L for a small current} 900 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1200 0 0 {name=C2 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1170 0 1 {name=l129 lab=r2}
 C {devices/lab_pin.sym} 1280 1230 0 1 {name=l130 lab=VIN}
-T {C2: clamp ramp cap, ends t_on near 3 us at 3.3 V} 1220 1245 0 0 0.15 0.15 {}
+T {C2: clamp ramp cap, ends a packet about 3.5 us after the enable at 3.3 V} 1220 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M17 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l131 lab=VIN}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l132 lab=go}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l132 lab=en}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l133 lab=r2}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l134 lab=VIN}
-T {M17: clamp ramp reset while go is low} 1540 1245 0 0 0.15 0.15 {}
+T {M17: clamp ramp reset while en is low, so the clamp counts from the packet start and ends a packet whose HS never turns on} 1540 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1440 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l135 lab=VIN}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l136 lab=r2}
@@ -243,6 +243,11 @@ C {devices/lab_pin.sym} 660 1630 0 1 {name=l902 lab=d}
 C {devices/lab_pin.sym} 660 1600 0 1 {name=l903 lab=VIN}
 T {M37: holds the trip to the packet's end, weaker than M21. A ton that ended as SW fell could end before the
 sequencer's OFF latch had flipped (seen at ff_hot, 4.5 V: HS off, LS never on, the packet stuck)} 580 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1600 0 0 {name=C4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1570 0 1 {name=l904 lab=d}
+C {devices/lab_pin.sym} 960 1630 0 1 {name=l905 lab=GND}
+T {C4: ~0.1 pF on d, so the trip node cannot be flipped within a few ns by coupling or by M37 alone: its
+low state is held only by M20's microamps; M18 still charges it in about 1 ns} 900 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 1440 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1410 0 1 {name=l147 lab=VIN}
 C {devices/lab_pin.sym} 940 1440 0 0 {name=l148 lab=d}

@@ -51,14 +51,23 @@ while i < 5
   alter vvos dc = $&vo
   tran 0.5n 20u
   let half = vi/2
+  let tton = -1
+  meas tran ten1 when v(en)=$&half rise=1
   meas tran tgo  when v(go)=$&half rise=1
   meas tran tton when v(ton)=$&half rise=1
+  if tton < tgo
+    echo "oneshot bench: no trip after go at VIN $&vi V, VOUT $&vo V"
+    let fail = 1
+  end
   meas tran tgo2 when v(go)=$&half rise=2
   meas tran tton2 when v(ton)=$&half rise=2
   meas tran tenf when v(en)=$&half fall=1
   meas tran ttof when v(ton)=$&half fall=1
   let tn[i] = (tton - tgo)*1e9
   let k[i] = tn[i]*1e-3*(vi - vo)
+  if i = 4
+    let tn[i] = (tton - ten1)*1e9
+  end
   if i = 0
     let misc[0] = (tton2 - tgo2)*1e9
     let misc[1] = (ttof - tenf)*1e9
@@ -104,7 +113,7 @@ echo "ton_ns_3v3 = $&t33"
 echo "ton_ns_2v5 = $&t25"
 echo "ton_ns_4v5 = $&t45"
 echo "ton_ns_2v5_vout0v5 = $&t05"
-echo "ton_ns_clamp_3v3_vout3v2 = $&tcl"
+echo "ton_ns_clamp_from_en_3v3_vout3v2 = $&tcl"
 echo "ton2_ns_3v3 = $&ton2_ns"
 echo "k_uvs_3v3 = $&k33"
 echo "k_uvs_2v5 = $&k25"
@@ -134,6 +143,12 @@ if idle_na > 1
   let fail = 1
 end
 if vref_idle_na > 0.1
+  let fail = 1
+end
+if tcl < 2000
+  let fail = 1
+end
+if tcl > 4100
   let fail = 1
 end
 if bias_settle_ns > 50

@@ -272,6 +272,21 @@ enable falls at the end of the packet, and M21 clears it from the enable instead
 sees a level. Every packet has its own enable, so nothing else changes; the leaf bench now gives each packet its
 own enable and measures the reset from the enable's fall (1.05 ns).
 
+**A packet stuck after a precharge (regulate, ss_cold, VIN 3.3 V, no KLU).** The CI run on commit afa482d gave
+no value: the second crossing's packet never ended and VOUT fell from 138 us to the end of the run. In one 2.3 ns
+time step at the end of the precharge, the one-shot's trip node d went from 0 to 2.8 V with neither of its
+pull-ups on, so ton rose before the HS had turned on; the sequencer went straight from the precharge to the LS
+request, the power stage's refresh latch saw no gap in the LS request and stayed set while the reverse current
+carried SW to 4.1 V, so C_boot emptied into VIN through the refresh PMOS (BOOT-SW 3.3 to 1.27 V). The next packet
+set the HS latch, the UVLO held the HS off, SW never rose, and the one-shot, whose ramp and clamp both start from
+SW high, never ended it. Cause: d's low state was held only by M20's bias microamps and a few fF, and M37 holds
+its high state, so a trip needed no pull-up at all once a step moved d past the inverter's threshold; and no
+timer ended a packet whose HS never turned on. Fix: C4 (0.1 pF) on d, which M37 cannot charge within a step and
+M18 charges in about 1 ns; the clamp's ramp (M17) now resets while the enable is low, so the clamp counts from
+the packet's start and ends a packet whose HS never turns on (3.52 us from the enable at 3.3 V, VOUT 3.2 V, tt;
+the leaf bench now fails if the clamp never trips). The same deck, hand-run from the CI run's netlist with the new
+one-shot, regulates: 1.8079 V, 89.5%, ripple 26.8 mV, 1.67 packets and one precharge a crossing, -39.5 mA.
+
 ## Feedback loops
 
 Every loop in the macro, and how it is shown stable (`signoff sim signoff/celhys.toml BENCH --corner CORNER`):
