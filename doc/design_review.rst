@@ -4,7 +4,7 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
-Statuses are from `.ci/run` on a clean clone of commit afa482d (2026-12-23), whose figures are in
+Statuses are from `.ci/run` on a clean clone of commit 206d977 (2026-12-23), whose figures are in
 doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
 one bench at one corner.
 
@@ -104,7 +104,7 @@ one bench at one corner.
      - The delay line runs from the packet latch alone, so the ``stale`` latch's reset is a level held to the
        packet's end.
      - reverse_current rows and node rows of every closed-loop bench; precharges printed
-     - fixed: one precharge a crossing; reverse_current met in regulate, step, startup and collapse at every corner and on the trimmed nominal sample; open on two mismatch samples at ss_cold, 4.5 V (-76 and -70 mA, the precharge's length at 70 nA of bias), listed
+     - fixed: one precharge a crossing; reverse_current met in regulate, step, startup and collapse at every corner and on the trimmed nominal sample; open on two mismatch samples at ss_cold, 4.5 V (-83 and -80 mA, the precharge's length at 70 nA of bias), listed
    * - P2
      - The one-shot trips on a PMOS threshold, so the peak current runs 63-66 mA at ff_hot and 90-125 mA at ss_cold.
      - margin

@@ -47,31 +47,25 @@ review's findings and where they stand are in doc/design_review.rst.
 ## Results
 
 Figures on the schematic netlists (the seven xschem leaves, spice/celhys.spice with estimated metal and wire
-loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 0a67875 (2026-12-22).
-Worst over the corner's VIN where a row names two. The full table is build/signoff/celhys/spec/table.md after a
-run; what is open is in signoff/pending. That run ended SIGNOFF FAIL: besides the phase-3 rows it found the
-trim and trimmed rows below unmet or without a value; they were then entered in signoff/pending, and the run has
-not been repeated since. It took 62 minutes.
+loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 206d977 (2026-12-23). Every
+value of that run is in doc/corners.md, generated from its spec/values.csv by benches/record.py. That run ended
+SIGNOFF FAIL only because one trimmed run (tt, VIN 4.5 V, mismatch sample 3) reached its 30-minute bound on a
+machine shared with other simulations; the same deck run alone took 9 minutes and met its rows (1.8117 V, ripple
+43.4 mV, BOOT 9.93 V, -44.1 mA). Everything else that failed is in signoff/pending.
 
-| row | limit | tt | ss_cold (2.5 V, -20 C) | ff_hot (4.5 V, 85 C) |
+| row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8036 | 1.8009 | 1.8007 |
-| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 17.7 | 46.0 | 19.0 |
-| efficiency, 1 mA, 3.3 V | >= 75% | 90.9 | 88.6 | 92.1 |
-| boot_gate_rating (BOOT-SW) | <= 5.5 V | 4.54 | 4.54 | 4.53 |
-| boot_node_rating (BOOT) | <= 10.5 V | 10.36 | 10.04 | 9.65 |
-| sw_node_rating (SW) | <= 10.5 V | 5.95 | 5.57 | 5.16 |
-| quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 3.96 | - | - |
-| dip, 0.1 to 5 mA | <= 80 mV | 17.0 | 12.0 | 12.5 |
-| bias_start: iref 50 us after a 10 us / 1 ms ramp | >= 20 nA | 100.9 | 70.3 | 212.6 |
-| trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | unsettled sweep (pending) | 0 / 5 | see pending |
-| vout_trimmed, 1 mA, 2.5 and 4.5 V | 1.773-1.827 V | see pending | see pending | 1.7957 |
-| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.016% / 1.811 V | 0.55% / 1.825 V | 0.21% / 1.808 V |
-| restart_after_collapse (project row) | 1.773-1.827 V | 1.8039 | 1.8000 | 1.8006 |
-
-Diagnostics of the same run (regulate): peak inductor current 90 mA at tt 3.3 V (81 mA at 2.5 V, 93 mA at
-4.5 V), 63-66 mA at ff_hot, 90-125 mA at ss_cold; dead time 7.5-11.7 ns gate to gate; 1 to 4 packets a
-crossing. The trim places the mean 6.5-6.7 mV (the TEST offset) above the falling trip.
+| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8067 | 1.8079 | 1.8017 |
+| vout_trimmed, 1 mA, 2.5 and 4.5 V | 1.773-1.827 V | 1.7974-1.7990 | 1.7978-1.8113 | 1.7978-1.8007 |
+| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 18.4 | 37.0 | 26.4 |
+| efficiency, 1 mA, 3.3 V | >= 75% | 90.5 | 89.5 | 91.6 |
+| quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.65 | - | - |
+| dip, 0.1 to 5 mA | <= 80 mV | 16.7 | 28.6 | 11.7 |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.004% / 1.818 V | 0.087% / 1.822 V | 0.006% / 1.811 V |
+| boot_node_rating (BOOT) | <= 10.5 V | 9.84 | 10.04 | 9.65 |
+| trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | 1 / 5 | 0 / 5 | no value (pending) |
+| packet_peak (project row) | 75-125 mA | 85-103 | 106-115 | 79-83 |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8040 | 1.8022 | 1.8039 |
 
 ## Use
 

@@ -329,3 +329,21 @@ hysteresis and current, divider current, one-shot on-time against R1 x C1, idle 
 signoff/pending.
 
 **The divider in res_xhigh_po.** See the divider notes above; listed in signoff/pending.
+
+**CI run time.** `.ci/run` on a clean clone took 100 min 48 s with KLU in every deck (commit c511380), 107 min
+56 s without KLU in the switching decks (commit afa482d, the landing's CI run, SIGNOFF FAIL on the stuck packet
+above), and 167 min 23 s on commit 206d977 on a machine shared with other simulations for its first hour, where a
+trimmed run at tt, 4.5 V, sample 3 reached its 30-minute bound. In that run the start-up runs began only after the
+trimmed, trim, regulate and step runs (at 85 minutes) and took 69 minutes at tt and 82 at ff_hot, so they ended
+the run. The 30 minutes aimed at are far off.
+
+**Latches that move inside one time step.** The decks take steps of about 2 ns during a packet, and the charge
+on a gate-sized node (a few fF at 3-4.5 V) is about ngspice's default charge tolerance (1e-14 C), so the step
+control may not see a latch of minimum gates flip (not yet shown by a run with a tighter tolerance). With the one-shot above, regulate at tt, 4.5 V (`signoff sim signoff/celhys.toml regulate
+--corner tt` on commit 206d977) shows one packet in which the sequencer's OFF
+latch rose and fell back within two steps without its set input: hs_on dipped for 2 ns, the power stage's HS
+latch took the reset but no new set, and the HS stayed off with hs_on high while 68 mA ran down through the LS
+body diode (SW -0.8 V). The clamp, now counted from the enable, ended that packet 1.8 us later and the run
+regulated (1.8025 V, 87.3%, ripple 15.3 mV; the dead time printed for that packet, 1840 ns, is this event).
+Still open: a tighter charge tolerance in the switching decks, compared with the present runs for time and
+figures, or capacitance on the sequencer's latch nodes.
