@@ -5,6 +5,7 @@
 #   make mc                       the trim bench on 5 fixed mismatch seeds at each corner, recorded in doc/mc.md
 #   make blocks                   each leaf's own short bench at tt
 #   make crossings                the leaf benches at the corner crossings, into doc/crossings.md
+#   make layout                   the drawn comparator, divider and bias: GDS into build/layout, PNG into doc/
 #   make test                     what CI runs: netlists, the logic, measurement tests, signoff run on each
 #                                 configuration in signoff/
 SHELL      := /bin/bash
@@ -20,7 +21,7 @@ SEED       ?= 1
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CELLS      := $(addprefix build/cells/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: netlists rtl blocks sim-typ trim corners mc test unit clean
+.PHONY: netlists rtl layout gds blocks sim-typ trim corners mc test unit clean
 .DELETE_ON_ERROR:
 
 netlists: $(NETLISTS) $(CELLS) build/models_tt.spice
@@ -40,6 +41,22 @@ build/cells/%.spice: build/xschem/%.spice
 build/models_tt.spice:
 	@mkdir -p build
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > $@
+
+# The drawn blocks: one Magic Tcl script each, run in turn (they share the kit's generated device cells in
+# build/layout). The PNGs in doc/ are generated from the GDS by layout/png.py (the kit's KLayout).
+DRAWN      := comparator divider bias
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS        := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+PYTHON_EXE ?= python3
+gds: $(GDS)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@: see build/layout/$*.log"; exit 1; }
+	@! grep -n -i '^error\|invalid command' build/layout/$*.log || { echo "$*: magic reported an error"; exit 1; }
+
+layout: $(GDS)
+	@set -e; for b in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/layout/$$b.gds doc/$$b-layout.png; done
 
 # The trim logic, compiled for d_cosim (Icarus through ivlng).
 rtl: build/rtl/trim_fsm.vvp
@@ -84,7 +101,7 @@ unit:
 
 # What CI runs: everything built from source, the measurement tests, then signoff run, whole, on each
 # configuration in signoff/ (the limits files are included by them, not run).
-test: netlists rtl unit
+test: netlists rtl gds unit
 	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do echo "== signoff run $$c"; signoff run $$c; done
 
 clean:

@@ -1,18 +1,4 @@
 Celhys collapse: VOUT pulled below the 1.6 V POR with VIN held at {vdd}; the waking logic drives TEST and code 31
-* The second review of the plan, case 1. The converter regulates at code 16, armed, TEST low (the regulate bench's
-* settled start). From 20 us to 40 us an overload of 150 mA pulls VOUT to about 1.3 V, below the POR, while VIN stays
-* up. The
-* chip's 1.8 V logic, supplied by VOUT, has a POR with hysteresis (set as VOUT rises past 1.6 V, cleared as it
-* falls below 1.5 V); while its POR is clear it drives TEST and all five TRIM pins high (code 31) at its supply,
-* and after it TEST is low and TRIM carries code 16, each through 1 kOhm. With `armed` cleared by the VOUT
-* detector, the false TEST is ignored and the converter starts again from code 0, then arms and steps up to
-* code 16; were `armed` to stay set, packets would stop whenever TEST reads high and VOUT would hover low.
-* Fixture as in the regulate bench: VIN from the source through 1 Ohm into 10 uF (0.1 Ohm ESR); 10 uH with
-* 1.57 Ohm; 4.7 uF with 20 mOhm; 1 mA load; VREF 1.200 V through 10 kOhm.
-* Figures: vout_end_v = mean VOUT from 250 to 300 us (the row; less than one crossing period, so it reads the
-* ripple's phase too, a few mV); vout_min_v = lowest VOUT (the collapse reached
-* below the POR); t_disarm_us = `armed` falling; t_rearm_us = `armed` rising again; t_por_us = the logic's POR
-* set again.
 .include build/models_tt.spice
 .include build/cells/bias.spice
 .include build/cells/comparator.spice
@@ -25,6 +11,7 @@ Celhys collapse: VOUT pulled below the 1.6 V POR with VIN held at {vdd}; the wak
 .param vdd=3.3
 .param iload=1m
 .csparam vdd={vdd}
+* regulating at code 16 and 1 mA, then 150 mA more from 20 to 40 us pulls VOUT below the 1.6 V POR
 vsrc src 0 {vdd}
 rsrc src vin_b 1
 cst vin_b cst_n 10u
@@ -73,7 +60,8 @@ bload VOUT 0 i = ({iload} + 0.15*(time > 20u)*(time < 40u))*min(max(v(VOUT), 0)/
 + v(xdut.xseq.pk)=0 v(xdut.xseq.pkb)={vdd} v(xdut.xseq.stale)={vdd} v(xdut.xseq.staleb)=0
 + v(xdut.xseq.off)=0 v(xdut.xseq.offb)={vdd} v(vin_b)={vdd} v(cst_n)=0
 + v(xdut.fb)={1.801*2/3}
-* gmin stepping first and Gear integration, as in the regulate bench
+* gmin stepping first and Gear integration, as in the regulate bench; trtol kept at 7 beside the XSPICE devices
+* (twice as fast; against trtol 1 at ff_hot the mean VOUT at the end moved by 2.6 mV, the POR by 7 us)
 .option noopiter
 .option method=gear
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
@@ -81,6 +69,7 @@ bload VOUT 0 i = ({iload} + 0.15*(time > 20u)*(time < 40u))*min(max(v(VOUT), 0)/
 .ic v(xdut.xbias.su)=0
 .control
 set num_threads=1
+set xtrtol=7
 save VOUT i(lind) xdut.xseq.armed por xdut.cmpd xdut.pre xdut.boot xdut.sw_i
 tran 1n 300u 0 20n
 let vthr = vdd/2

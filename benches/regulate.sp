@@ -1,9 +1,4 @@
-Celhys regulate: 1 mA, VIN {vdd}, code {code}; settled start, three packet periods measured
-* VIN from the source through 1 Ohm into a 10 uF storage capacitor (0.1 Ohm ESR) at the VIN pin; 10 uH with
-* 1.57 Ohm in series (Q 40 at 1 MHz); 4.7 uF with 20 mOhm ESR; 1 mA load. VREF 1.200 V through 10 kOhm.
-* TRIM pins from 1.8 V logic through 1 kOhm; TEST low. Starts from a settled state (.ic of VOUT, C_boot and the
-* latches, armed set) and measures between the 2nd and 5th falling-trip crossings (the comparator's output
-* rising), so the window holds whole repeats of the packet pattern and starts and ends at the same VOUT.
+Celhys regulate: 1 mA, VIN {vdd}, code {code}; settled start, three packet periods from the second crossing
 .include build/models_tt.spice
 .include build/cells/bias.spice
 .include build/cells/comparator.spice
@@ -18,8 +13,7 @@ Celhys regulate: 1 mA, VIN {vdd}, code {code}; settled start, three packet perio
 .param iload=1m
 .csparam vdd={vdd}
 .csparam iload={iload}
-* The run stops 10 ns after the fifth falling-trip crossing (the comparator's output rising), counted by a bench
-* counter of XSPICE toggle flip-flops; 1.5 ms is only a ceiling (about ten crossings at 1 mA).
+* stops at the fifth falling-trip crossing (cmpd rising); 1.5 ms is a ceiling
 .param tstop=1.5m
 .csparam tstop={tstop}
 .param b0='code - 2*floor(code/2)'
@@ -27,11 +21,13 @@ Celhys regulate: 1 mA, VIN {vdd}, code {code}; settled start, three packet perio
 .param b2='floor(code/4) - 2*floor(code/8)'
 .param b3='floor(code/8) - 2*floor(code/16)'
 .param b4='floor(code/16) - 2*floor(code/32)'
+* source, 1 Ohm, storage capacitor 10 uF / 0.1 Ohm
 vsrc src 0 {vdd}
 rsrc src vin_b 1
 cst vin_b cst_n 10u
 rst cst_n 0 0.1
 vmeas vin_b VIN 0
+* VREF through 10 kOhm; TRIM from 1.8 V logic through 1 kOhm; TEST low
 vref vref_s 0 1.2
 rref vref_s VREF 10k
 vt0 t0s 0 {1.8*b0}
@@ -58,11 +54,13 @@ act2 done cq1b null null cq2 cq2b cnttff
 acdac [cq0 cq2] [cc0 cc2] cntdac
 .model cntdac dac_bridge(out_low=0 out_high=1 t_rise=10e-9 t_fall=10e-9)
 bcnt5 cnt5 0 v = v(cc0)*v(cc2)
+* 10 uH (Q 40 at 1 MHz), 4.7 uF / 20 mOhm, 1 mA
 lind SW lx 10u
 rind lx VOUT 1.57
 cout VOUT co_n 4.7u
 resr co_n 0 20m
 iload VOUT 0 {iload}
+* settled start: VOUT, C_boot, latches, armed
 .ic v(VOUT)=1.801 v(co_n)=0 v(xdut.boot)={vdd+1.801} v(SW)=1.801
 + v(xdut.xps.rx)={vdd+1.801} v(xdut.xps.ry)=1.801 v(xdut.xps.hsq)=1.801 v(xdut.xps.hsqb)={vdd+1.801} v(xdut.xseq.armed)={vdd} v(xdut.xseq.armedb)=0
 + v(xdut.xseq.pk)=0 v(xdut.xseq.pkb)={vdd} v(xdut.xseq.stale)={vdd} v(xdut.xseq.staleb)=0
@@ -73,6 +71,8 @@ iload VOUT 0 {iload}
 * Start the operating point with gmin stepping: res_xhigh_po (the bias's R1) is a behavioural resistor whose
 * first direct Newton step can overflow ("out of range for ^"), an error that voids the run.
 .option noopiter
+* 40 ns steps at most between packets: against 5 ns (tt, 3.3 V) mean VOUT within 0.05 mV, ripple 0.04 mV,
+* efficiency 0.01 point; 100 ns let the crossing period drift by 10%
 * Gear integration: with the trapezoidal rule the logic's latch nodes rang from point to point (+-4 V) at the
 * SW edges at VIN 4.5 V and set and reset the packet latch falsely.
 .option method=gear
@@ -83,7 +83,7 @@ iload VOUT 0 {iload}
 set num_threads=1
 save cnt5 VOUT VIN SW i(vmeas) i(lind) xdut.cmpd xdut.hs_on xdut.ls_on xdut.pre xdut.boot xdut.sw_i xdut.xps.hg xdut.xps.lsg xdut.zcd_en
 stop when v(cnt5) > 0.5
-tran 1n $&tstop 0 20n
+tran 1n $&tstop 0 40n
 let vthr = vdd/2
 meas tran t1 when v(xdut.cmpd)=vthr rise=2
 meas tran t2 when v(xdut.cmpd)=vthr rise=5

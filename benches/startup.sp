@@ -1,29 +1,4 @@
 Celhys start-up: VIN 0 to {vdd} in 100 us, 1 mA; HS latch preset on with C_boot empty; TEST and code 31 until POR
-* The Celhys architecture, Budgets (Start-up), and the design review, R5 and R6. The start-up deck of the startup
-* command bench (benches/startup.py), which runs it beside the regulate bench at the same corner, VIN and code
-* and takes the set point from the latter; it also runs by hand (ngspice -b benches/startup.sp) and then prints
-* its own figures without the set point.
-* Fixture as in the regulate bench, but from cold: the source ramps from 0 to {vdd} in 100 us and feeds the VIN
-* pin through 1 Ohm and the 10 uF storage capacitor (0.1 Ohm ESR); 10 uH with 1.57 Ohm; 4.7 uF with 20 mOhm;
-* a 1 mA load (a current sink that needs 100 mV of headroom, so that it does not pull an empty rail negative).
-* Every node starts at 0 V but the HS latch (R5): its set node is preset above its reset node, the latch's
-* "on" state, with C_boot empty (BOOT = SW = 0), so that it wakes on if it can.
-* VREF, from the chip's reference: its start-up timing at the pin is "within 1% of 1.200 V once VIN has passed
-* 1.8 V on its way up", ahead of `ready` (VIN about 2.0 V). The bench's VREF rises as late as that allows: a
-* source that steps to 1.200 V when VIN passes 1.3 V, through the 10 kOhm into 300 pF (3 us, so within 1% at
-* VIN 1.76 V on this ramp).
-* TEST and TRIM (R6) come from a model of the chip's 1.8 V logic, supplied by VOUT: until VOUT first passes a
-* 1.6 V power-on reset it drives TEST and all five TRIM pins high (code 31) at its supply, VOUT; from then on
-* TEST is low and the TRIM pins carry the chip's code {code}, each through the same 1 kOhm (a pin whose bit is 0
-* is driven low). The POR latches, as a POR with hysteresis does.
-* The run stops 10 ns after the first falling-trip crossing (the comparator's output rising) after
-* t = 400 us, 300 us after the ramp's end; 900 us is only a ceiling.
-* Figures: vout_win = the mean of VOUT over the packet period, crossing to crossing, that holds t = 400 us (from
-* the last falling-trip crossing at or before 400 us to the first after it; a start that has not reached
-* regulation by then has no crossing in between, and its window runs from the start of the packets);
-* vout_max = the highest VOUT over the run; t_win0_us and t_win1_us = the window; t_ready_us, t_vref_us (VREF
-* within 1% of 1.200 V), t_por_us and t_armed_us (`armed` rising); ivin_pk_ma = the highest current into the VIN
-* pin (shoot-through would show here); ipk_ma = the highest inductor current; vboot_sw_max.
 .include build/models_tt.spice
 .include build/cells/bias.spice
 .include build/cells/comparator.spice
@@ -47,6 +22,7 @@ Celhys start-up: VIN 0 to {vdd} in 100 us, 1 mA; HS latch preset on with C_boot 
 .param b2='floor(code/4) - 2*floor(code/8)'
 .param b3='floor(code/8) - 2*floor(code/16)'
 .param b4='floor(code/16) - 2*floor(code/32)'
+* VIN from 0 in 100 us through 1 Ohm into the 10 uF storage capacitor
 vsrc src 0 pwl(0 0 {tramp} {vdd})
 rsrc src vin_b 1
 cst vin_b cst_n 10u
@@ -103,12 +79,12 @@ aedac [endq] [runend] pordac
 .option noopiter
 * Gear integration: the trapezoidal rule rings the logic's latch nodes at the SW edges (as in the regulate bench)
 .option method=gear
-* KLU keeps the longest run of CI (ff_hot, about 50 minutes) within bounds. In other switching decks it let latch
-* events happen inside one time step (regulate, ff_hot, 3.3 V); this deck met every row with it at every corner
-* and showed no such event (CI run on commit c511380)
+* KLU, and trtol kept at 7 beside the XSPICE devices: two to three times faster; against trtol 1, VOUT moved by
+* at most 1.3 mV, the inductor currents by 1.5 mA and BOOT by 0.19 V
 .option klu
 .control
 set num_threads=1
+set xtrtol=7
 save VOUT VIN VREF i(vmeas) i(lind) xdut.cmpd xdut.pre xdut.ready xdut.xseq.armed por runend xdut.boot xdut.sw_i
 stop when v(runend) > 0.5
 tran 1n $&tstop 0 20n

@@ -126,11 +126,11 @@ one bench at one corner.
    * - P5
      - CI took 62 minutes against the 30 aimed at.
      - process
-     - KLU in the trim and start-up decks (compared with runs without it); the trimmed bench runs the logic's deck
-       alone; a higher peak current at ff_hot shortens start-up.
+     - KLU in the trim and start-up decks; trtol kept at 7 in the start-up and collapse decks and 40 ns steps at
+       most in the regulate deck, each compared with tighter runs (design notes, Step control against run time).
      - .ci/run wall time
-     - open: KLU is kept only in the trim and start-up decks, because it made latch events inside one time
-       step in the other switching decks; the run still takes over 90 minutes
+     - open: the official run on commit 2fe8fd4 passed 120 minutes; the start-up runs, which signoff starts
+       after the trimmed, trim, regulate and step runs, now take 22-31 minutes in place of 69-82
    * - P6
      - The divider is in res_high_po, not the specification's res_xhigh_po.
      - departure

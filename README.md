@@ -76,10 +76,11 @@ Two commands, from the project's root:
 
 More targets: `make trim CORNER=ss TEMP=-20 SEED=3` (the production trim on transistors: code and residual error;
 an unknown corner fails and lists the corners), `make corners` (every bench at every corner), `make mc` (the trim
-on five fixed mismatch seeds at each corner), `make blocks` (each leaf's own bench at tt).
+on five fixed mismatch seeds at each corner), `make blocks` (each leaf's own bench at tt), `make layout` (the drawn
+comparator, divider and bias: GDS into build/layout, their pictures into doc/).
 
-Tools: ngspice 45 (with XSPICE and d_cosim), xschem, Icarus Verilog (iverilog, and ivlng for d_cosim), Python 3
-with numpy, GNU make, and `signoff`, the sign-off command installed on the design machine (`signoff help`). The
+Tools: ngspice 45 (with XSPICE and d_cosim), xschem, Magic, Icarus Verilog (iverilog, and ivlng for d_cosim),
+Python 3 with numpy, KLayout's Python module (for `make layout`'s pictures, through $PYTHON_EXE), GNU make, and `signoff`, the sign-off command installed on the design machine (`signoff help`). The
 SKY130 kit sky130A must be under $PDK_ROOT. `.ci/run` installs what it can from the distribution and runs
 `make test`.
 

@@ -322,6 +322,32 @@ keeps every divider switch off, because a fully-on nfet_g5v0d10v5 gives negative
 kit's res_high_po does make thermal noise in `.noise` (a single 188 kOhm unit: 56.0 nV/rtHz against 55.9 from
 4kTR). This is an estimate from `.noise`, not a transient result.
 
+## Layout
+
+The comparator, the divider and the bias are drawn by layout/comparator.tcl, layout/divider.tcl and
+layout/bias.tcl (`make layout`), each with its own configuration (signoff/comparator.toml, divider.toml,
+bias.toml): zero DRC errors and an LVS match on all three; the divider's FB ratio at code 16 (0.011% against
+0.1%) and the bias's start-up current are met on the extracted netlists, the comparator's delay is not (below).
+
+**bias: HVNTM spacing between NMOS guard rings.** Two NMOS rings sharing one bar left their HVNTM implants
+0.66 um apart (hvntm.2 wants 0.7). Fix: the NMOS rings stand 0.41 um apart with tap between them.
+
+**comparator: hysteresis lost to a model bin.** The loads MP1-MP4 split in two fingers fell into the next width
+bin of the kit's 5 V models and the cross-coupled pair no longer won against the diode loads. Fix: the loads keep
+their schematic widths; the pair's fingers of W 2 stay within 4% of the schematic's hysteresis.
+
+**comparator: slower drawn than in schematic.** Extracted (capacitance only), the delay at 10 mV of overdrive is
+352 ns at tt, 416 ns at ss_cold and 177 ns at ff_hot against 200 ns (131, 208 and 92 ns on the schematic). Cause:
+the second stage runs on about 0.2 uA and the first stage's loads on 0.2-0.4 uA, so the few fF of wiring on c, d
+and the loads' gates add about as much as the devices. Not mended yet: more current in those branches (the
+quiescent current has 0.85 uA of room to 3.5 uA at tt) or a tighter floorplan of those nets; listed in
+signoff/pending.
+
+**divider: one unit for every segment.** 122 res_high_po units of W 0.69 L 38.32 in one row (126 stripes with
+two dummies at each end), every segment in mirrored halves about the centre, the binary bits nearest it. A slip
+in the script's segment list is the planted layout fault (tests/faults/divider_unit_wrong_segment.patch): LVS
+catches it.
+
 ## Open
 
 **Crossings.** The leaf benches miss some of their own limits at the crossings of doc/crossings.md (comparator
@@ -335,11 +361,43 @@ signoff/pending.
 above), and 167 min 23 s on commit 206d977 on a machine shared with other simulations for its first hour, where a
 trimmed run at tt, 4.5 V, sample 3 reached its 30-minute bound. In that run the start-up runs began only after the
 trimmed, trim, regulate and step runs (at 85 minutes) and took 69 minutes at tt and 82 at ff_hot, so they ended
-the run. The 30 minutes aimed at are far off.
+the run. The 30 minutes aimed at are far off. The official CI run on commit 2fe8fd4 (the same circuit) did not
+finish within its 120 minutes.
+
+**Step control against run time.** The regulate deck at tt, 3.3 V, code 16, run by hand with seven other runs
+on the machine (ngspice 45, one thread each; commit 2fe8fd4's cells), against tighter settings:
+
+| setting | points | time | mean VOUT | ripple | efficiency | ipk | il_min | BOOT max |
+|---|---|---|---|---|---|---|---|---|
+| as CI ran it: 20 ns at most, trtol 1 (XSPICE), chgtol 1e-14 | 37,796 | 538 s | 1.80663 V | 22.88 mV | 90.53% | 102.5 mA | -25.9 mA | 7.414 V |
+| 5 ns at most | 102,805 | 1033 s | 1.80647 | 22.86 | 90.59 | 102.5 | -25.5 | 7.411 |
+| reltol 1e-4 | 61,244 | 811 s | 1.80649 | 22.60 | 90.55 | 102.5 | -25.5 | 7.411 |
+| chgtol 1e-16 | 64,374 | 801 s | 1.80649 | 22.60 | 90.55 | 102.5 | -25.5 | 7.411 |
+| 40 ns at most | 24,889 | 396 s | 1.80642 | 22.82 | 90.60 | 102.5 | -24.2 | 7.404 |
+| 100 ns at most | 17,444 | 327 s | 1.80552 | 21.51 | 90.19 | 102.5 | -26.0 | 7.415 |
+| trtol 7 | 24,620 | 374 s | 1.80631 | 22.28 | 90.14 | 100.8 | -22.5 | 7.294 |
+| trtol 7, chgtol 1e-15 | 28,286 | 335 s | 1.80607 | 21.85 | 90.38 | 102.0 | -25.9 | 7.414 |
+| trtol 7, chgtol 1e-16 | 38,033 | 504 s | 1.80664 | 22.91 | 90.58 | 102.5 | -24.8 | 7.407 |
+| KLU | 37,220 | 475 s | 1.80653 | 22.83 | 90.57 | 102.5 | -25.9 | 7.414 |
+
+The three tighter runs agree with the deck as run within 0.16 mV, 0.3 mV of ripple and 0.06 point, so its step
+control is converged at this point. At 100 ns the crossing period drifted from 104 to 88 us over the run, and
+trtol 7 reads the peak current 1.7 mA and BOOT 0.12 V low, so neither goes into the regulate deck. Between
+packets the 20 ns bound set most of the points; 40 ns stays within the tighter runs' spread (mean VOUT 0.05 mV from
+the 5 ns run, a period of 102.4 us against 103.0), so the regulate deck, and with it the trimmed bench, takes
+40 ns. The start-up and collapse decks switch for most of their run, where trtol 1 keeps steps of about 1.3 ns;
+with trtol 7 the start-up at tt took 22 minutes and at ff_hot 31 (eight runs at once; 69 and 82 in the CI run on
+commit 206d977) and moved vout_win by 0.55 and 1.3 mV, the inductor peak by 1.5 and 1.2 mA, il_min by 1.2 and
+1.4 mA, BOOT by 0.08 and 0.19 V, the POR by 4.6 and 4.1 us, against rows with margins of 1.5% (0.004% seen),
+70 mV, 35 mA and 3 V; the collapse at ff_hot took 23 minutes (52) and its end VOUT moved by 2.6 mV (limit 27 mV
+away). Those two decks take trtol 7. A window of two crossing periods in place of three was tried and not
+taken: at ss_cold, 2.5 V one crossing in three carries an extra packet (ripple 36 mV against 23 mV in the others),
+so two periods can miss it (24.7 against 38.6 mV, and the mean 3.3 mV lower).
 
 **Latches that move inside one time step.** The decks take steps of about 2 ns during a packet, and the charge
 on a gate-sized node (a few fF at 3-4.5 V) is about ngspice's default charge tolerance (1e-14 C), so the step
-control may not see a latch of minimum gates flip (not yet shown by a run with a tighter tolerance). With the one-shot above, regulate at tt, 4.5 V (`signoff sim signoff/celhys.toml regulate
+control may not see a latch of minimum gates flip. At tt, 3.3 V a run with chgtol 1e-16 gave the same figures as the
+deck (table above); the 4.5 V case has not been rerun so. With the one-shot above, regulate at tt, 4.5 V (`signoff sim signoff/celhys.toml regulate
 --corner tt` on commit 206d977) shows one packet in which the sequencer's OFF
 latch rose and fell back within two steps without its set input: hs_on dipped for 2 ns, the power stage's HS
 latch took the reset but no new set, and the HS stayed off with hs_on high while 68 mA ran down through the LS
