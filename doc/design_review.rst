@@ -4,7 +4,7 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
-Statuses are from `.ci/run` on a clean clone of commit 206d977 (2026-12-23), whose figures are in
+Statuses are from `.ci/run` on a clean clone of commit e8ff39b (2026-12-23), whose figures are in
 doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
 one bench at one corner.
 
@@ -35,7 +35,7 @@ one bench at one corner.
      - margin
      - TEST offset segment in the divider (+0.365% of VOUT), switched in only during the trim.
      - vout_trimmed, vout_trimmed_mismatch
-     - met where the trim runs: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run; the 1% stretch is missed on some samples
+     - met where the trim runs: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run that gave a value (tt, 2.5 V, sample 5 stopped without one; alone 1.8155 V); the 1% stretch is missed on some samples
    * - R4
      - CI cannot finish in 30 minutes (ringing idle, long closed-loop runs).
      - process
@@ -104,13 +104,13 @@ one bench at one corner.
      - The delay line runs from the packet latch alone, so the ``stale`` latch's reset is a level held to the
        packet's end.
      - reverse_current rows and node rows of every closed-loop bench; precharges printed
-     - fixed: one precharge a crossing; reverse_current met in regulate, step, startup and collapse at every corner and on the trimmed nominal sample; open on two mismatch samples at ss_cold, 4.5 V (-83 and -80 mA, the precharge's length at 70 nA of bias), listed
+     - fixed: one precharge a crossing; reverse_current met in regulate, step, startup and collapse at every corner and on the trimmed nominal sample; open on two mismatch samples at ss_cold, 4.5 V (-74.3 and -67.6 mA, the precharge's length at 70 nA of bias), listed
    * - P2
      - The one-shot trips on a PMOS threshold, so the peak current runs 63-66 mA at ff_hot and 90-125 mA at ss_cold.
      - margin
      - An NMOS comparator against VREF ends the ramp; only R1 x C1 sets K.
      - packet_peak, oneshot_first_packet
-     - fixed: packet_peak 79-114 mA over every corner and VIN; oneshot_first_packet within 1%
+     - fixed: packet_peak 78-114 mA over every corner and VIN; oneshot_first_packet within 1%
    * - P3
      - ``ready`` rises with no bias current when the start-up is dead.
      - serious
@@ -129,8 +129,9 @@ one bench at one corner.
      - KLU in the trim and start-up decks; trtol kept at 7 in the start-up and collapse decks and 40 ns steps at
        most in the regulate deck, each compared with tighter runs (design notes, Step control against run time).
      - .ci/run wall time
-     - open: the official run on commit 2fe8fd4 passed 120 minutes; the start-up runs, which signoff starts
-       after the trimmed, trim, regulate and step runs, now take 22-31 minutes in place of 69-82
+     - open: 116 min 49 s on a clean clone of commit e8ff39b (the official run on commit 2fe8fd4 passed 120
+       minutes); signoff starts the start-up runs after the trimmed, trim, regulate and step runs (74 minutes in),
+       and the one at ff_hot then takes about 40
    * - P6
      - The divider is in res_high_po, not the specification's res_xhigh_po.
      - departure
@@ -143,7 +144,7 @@ one bench at one corner.
      - serious
      - Every closed-loop bench prints vboot_max, vboot_sw_max and vsw_max over the whole run.
      - boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed
-     - fixed: boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed met at every corner and sample
+     - fixed: boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed met at every corner and sample that gave a value (the trimmed run at tt, 2.5 V, sample 5 stopped without one; alone it gives BOOT 5.76 V)
    * - P8
      - No feedback loop was shown stable.
      - margin

@@ -47,25 +47,42 @@ review's findings and where they stand are in doc/design_review.rst.
 ## Results
 
 Figures on the schematic netlists (the seven xschem leaves, spice/celhys.spice with estimated metal and wire
-loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 206d977 (2026-12-23). Every
-value of that run is in doc/corners.md, generated from its spec/values.csv by benches/record.py. That run ended
-SIGNOFF FAIL only because one trimmed run (tt, VIN 4.5 V, mismatch sample 3) reached its 30-minute bound on a
-machine shared with other simulations; the same deck run alone took 9 minutes and met its rows (1.8117 V, ripple
-43.4 mV, BOOT 9.93 V, -44.1 mA). Everything else that failed is in signoff/pending.
+loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit e8ff39b (2026-12-23, 116 min
+49 s). Every value of that run is in doc/corners.md, generated from its spec/values.csv by benches/record.py. That
+run ended SIGNOFF FAIL only because one trimmed run (tt, VIN 2.5 V, mismatch sample 5) printed its initial
+transient solution and nothing more for 45 minutes, when signoff stopped it; the same deck run alone took 138 s and
+met its rows (1.8155 V, -16.7 mA, BOOT 5.76 V). Everything else that failed is in signoff/pending. The drawn
+comparator, divider and bias are judged on their extracted netlists in their own configurations (below); the
+whole circuit does not use them yet.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8067 | 1.8079 | 1.8017 |
-| vout_trimmed, 1 mA, 2.5 and 4.5 V | 1.773-1.827 V | 1.7974-1.7990 | 1.7978-1.8113 | 1.7978-1.8007 |
-| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 18.4 | 37.0 | 26.4 |
-| efficiency, 1 mA, 3.3 V | >= 75% | 90.5 | 89.5 | 91.6 |
+| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8062 | 1.8052 | 1.8013 |
+| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7972-1.8018 | 1.7982-1.8054 | 1.7972-1.7988 |
+| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7906-1.8234 | 1.7902-1.8207 | 1.7934-1.8135 |
+| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 25.0 | 36.5 | 25.9 |
+| efficiency, 1 mA, 3.3 V | >= 75% | 90.5 | 86.4 | 91.3 |
 | quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.65 | - | - |
 | dip, 0.1 to 5 mA | <= 80 mV | 16.7 | 28.6 | 11.7 |
-| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.004% / 1.818 V | 0.087% / 1.822 V | 0.006% / 1.811 V |
-| boot_node_rating (BOOT) | <= 10.5 V | 9.84 | 10.04 | 9.65 |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.041% / 1.817 V | 0.217% / 1.822 V | 0.003% / 1.810 V |
+| boot_node_rating (BOOT) | <= 10.5 V | 9.85 | 9.81 | 9.65 |
 | trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | 1 / 5 | 0 / 5 | no value (pending) |
-| packet_peak (project row) | 75-125 mA | 85-103 | 106-115 | 79-83 |
-| restart_after_collapse (project row) | 1.773-1.827 V | 1.8040 | 1.8022 | 1.8039 |
+| packet_peak (project row) | 75-125 mA | 97-103 | 106-114 | 78-83 |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8022 | 1.8135 | 1.7995 |
+
+The mismatch row's tt range leaves out sample 5 at 2.5 V (the run that stopped); the trimmed BOOT reaches 10.19 V
+at ss_cold, 4.5 V, sample 2, where the reverse current after the precharge is -74.3 mA (pending).
+
+## Drawn blocks
+
+| block | area | DRC | LVS | its row on the extracted netlist |
+|---|---|---|---|---|
+| comparator | 1049 um2 | 0 errors | match | delay at 10 mV overdrive: 352 / 416 / 177 ns at tt / ss_cold / ff_hot, limit 200 ns (pending) |
+| divider | 10948 um2 | 0 errors | match | FB ratio at code 16 within 0.1% of 2/3: met |
+| bias | 6262 um2 | 0 errors | match | current 50 us after a 10 us and a 1 ms VIN ramp, at least 20 nA: met |
+
+From `signoff run signoff/BLOCK.toml` on commit e8ff39b. Pictures (`make layout`): doc/comparator-layout.png,
+doc/divider-layout.png, doc/bias-layout.png.
 
 ## Use
 

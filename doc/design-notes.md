@@ -362,7 +362,20 @@ above), and 167 min 23 s on commit 206d977 on a machine shared with other simula
 trimmed run at tt, 4.5 V, sample 3 reached its 30-minute bound. In that run the start-up runs began only after the
 trimmed, trim, regulate and step runs (at 85 minutes) and took 69 minutes at tt and 82 at ff_hot, so they ended
 the run. The 30 minutes aimed at are far off. The official CI run on commit 2fe8fd4 (the same circuit) did not
-finish within its 120 minutes.
+finish within its 120 minutes. On commit e8ff39b (the step settings below) `.ci/run` on a clean clone of an
+otherwise idle machine took 116 min 49 s: the 36 trimmed runs took the first 46 minutes, the trim, regulate and
+step runs the next 28, and the start-up runs, started 74 minutes in, took about 40 at ff_hot. Still over the 30
+aimed at, and close to 120.
+
+**A trimmed run that stopped without output (tt, VIN 2.5 V, mismatch sample 5, CI run on commit e8ff39b).** Its
+regulate deck wrote the initial transient solution and nothing more for 45 minutes, when signoff stopped it, so
+four rows had no value there and the run ended SIGNOFF FAIL. The same deck, copied from that run's folder and run
+alone, finished in 138 s and regulated (1.81552 V, ripple 20.4 mV, one packet a crossing, -16.7 mA, BOOT 5.76 V).
+Cause not found; the other 35 trimmed runs took 1 to 26 minutes.
+
+**The reverse current after a long precharge moves with the step.** With 40 ns steps between packets the trimmed
+runs at ss_cold, 4.5 V, samples 2 and 3 read -74.3 and -67.6 mA, against -83.3 and -80.4 mA with 20 ns (CI runs
+on commits e8ff39b and 206d977); at tt, 3.3 V the same change moved il_min by 1.7 mA. Both miss -60 mA.
 
 **Step control against run time.** The regulate deck at tt, 3.3 V, code 16, run by hand with seven other runs
 on the machine (ngspice 45, one thread each; commit 2fe8fd4's cells), against tighter settings:
