@@ -35,7 +35,7 @@ one bench at one corner.
      - margin
      - TEST offset segment in the divider (+0.365% of VOUT), switched in only during the trim.
      - vout_trimmed, vout_trimmed_mismatch
-     - met where the trim runs: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run that gave a value (tt, 2.5 V, sample 5 stopped without one; alone 1.8155 V); the 1% stretch is missed on some samples
+     - met where the trim runs: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run that gave a value (tt, 2.5 V, sample 5 locks up after a precharge, listed); the 1% stretch is missed on some samples
    * - R4
      - CI cannot finish in 30 minutes (ringing idle, long closed-loop runs).
      - process
@@ -104,7 +104,7 @@ one bench at one corner.
      - The delay line runs from the packet latch alone, so the ``stale`` latch's reset is a level held to the
        packet's end.
      - reverse_current rows and node rows of every closed-loop bench; precharges printed
-     - fixed: one precharge a crossing; reverse_current met in regulate, step, startup and collapse at every corner and on the trimmed nominal sample; open on two mismatch samples at ss_cold, 4.5 V (-74.3 and -67.6 mA, the precharge's length at 70 nA of bias), listed
+     - open: one precharge a crossing; reverse_current met in regulate, step, startup and collapse at every corner and on the trimmed nominal sample; open on two mismatch samples at ss_cold, 4.5 V (-74.3 and -67.6 mA, the precharge's length at 70 nA of bias), and at tt, 2.5 V, sample 5 a precharge's end leaves SW above VIN with the LS requested, C_boot empties and the loop locks up (design notes); listed
    * - P2
      - The one-shot trips on a PMOS threshold, so the peak current runs 63-66 mA at ff_hot and 90-125 mA at ss_cold.
      - margin
@@ -144,7 +144,7 @@ one bench at one corner.
      - serious
      - Every closed-loop bench prints vboot_max, vboot_sw_max and vsw_max over the whole run.
      - boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed
-     - fixed: boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed met at every corner and sample that gave a value (the trimmed run at tt, 2.5 V, sample 5 stopped without one; alone it gives BOOT 5.76 V)
+     - fixed: boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed met at every corner and sample that gave a value (the trimmed run at tt, 2.5 V, sample 5 locks up after a precharge, listed)
    * - P8
      - No feedback loop was shown stable.
      - margin

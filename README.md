@@ -49,9 +49,9 @@ review's findings and where they stand are in doc/design_review.rst.
 Figures on the schematic netlists (the seven xschem leaves, spice/celhys.spice with estimated metal and wire
 loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit e8ff39b (2026-12-23, 116 min
 49 s). Every value of that run is in doc/corners.md, generated from its spec/values.csv by benches/record.py. That
-run ended SIGNOFF FAIL only because one trimmed run (tt, VIN 2.5 V, mismatch sample 5) printed its initial
-transient solution and nothing more for 45 minutes, when signoff stopped it; the same deck run alone took 138 s and
-met its rows (1.8155 V, -16.7 mA, BOOT 5.76 V). Everything else that failed is in signoff/pending. The drawn
+run ended SIGNOFF FAIL because one trimmed run (tt, VIN 2.5 V, mismatch sample 5) locked up: after a precharge,
+C_boot emptied and the UVLO held the HS off at every later packet (doc/design-notes.md), so the simulation crawled
+until signoff stopped it at 45 minutes and four rows had no value there; those rows are now listed. Everything else that failed is in signoff/pending. The drawn
 comparator, divider and bias are judged on their extracted netlists in their own configurations (below); the
 whole circuit does not use them yet.
 

@@ -367,11 +367,19 @@ otherwise idle machine took 116 min 49 s: the 36 trimmed runs took the first 46 
 step runs the next 28, and the start-up runs, started 74 minutes in, took about 40 at ff_hot. Still over the 30
 aimed at, and close to 120.
 
-**A trimmed run that stopped without output (tt, VIN 2.5 V, mismatch sample 5, CI run on commit e8ff39b).** Its
-regulate deck wrote the initial transient solution and nothing more for 45 minutes, when signoff stopped it, so
-four rows had no value there and the run ended SIGNOFF FAIL. The same deck, copied from that run's folder and run
-alone, finished in 138 s and regulated (1.81552 V, ripple 20.4 mV, one packet a crossing, -16.7 mA, BOOT 5.76 V).
-Cause not found; the other 35 trimmed runs took 1 to 26 minutes.
+**A packet loop that locks up after a precharge (trimmed, tt, VIN 2.5 V, mismatch sample 5, CI run on commit
+e8ff39b).** The regulate deck of that run wrote its initial solution and nothing more for 45 minutes, when signoff
+stopped it. Rerun with signoff's ngspice start-up file (ngbehavior hsa), the same deck reproduces it: at 269.02 us
+a precharge turns the LS on; when it ends at 269.13 us the reverse current (-20 mA) carries SW to 3.19 V, above
+VIN, and the sequencer raises the LS request with no HS turn-on, as in the stuck packet at ss_cold, 3.3 V above.
+In the 70 ns that the request stands, C_boot falls from 2.49 to 1.35 V, and to 1.06 V by the next packet. The
+UVLO then holds the HS off; the one-shot's clamp ends each packet about 1.65 us after its enable, but a packet
+whose HS never turned on neither precharges nor clears the comparator, so the next one starts at once, and the
+simulator crawls through the retries at 1 ns steps while VOUT sinks. Run without the start-up file (ngspice's
+default compatibility) the same deck took another path and regulated in 138 s (1.81552 V, -16.7 mA, BOOT 5.76 V).
+Not mended yet: a packet ended by the clamp, or one whose HS is held off by the UVLO, should mark C_boot stale so
+that the next packet precharges, and the power stage's refresh should not follow an LS request while SW is above
+VIN. Listed in signoff/pending.
 
 **The reverse current after a long precharge moves with the step.** With 40 ns steps between packets the trimmed
 runs at ss_cold, 4.5 V, samples 2 and 3 read -74.3 and -67.6 mA, against -83.3 and -80.4 mA with 20 ns (CI runs
