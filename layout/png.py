@@ -1,20 +1,21 @@
 """Renders a block's GDS to a small PNG with the kit's layer colours: png.py BLOCK.gds OUT.png [WIDTH]."""
 
+import os
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
-LYP = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
 def render(gds, png, width=900):
-    if not Path(gds).is_file():
-        raise SystemExit(f"png.py: no layout at {gds}")
+    for needed in (Path(gds), LYP):
+        if not needed.is_file():
+            raise SystemExit(f"png.py: no {needed}")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    if LYP.is_file():
-        view.load_layer_props(str(LYP))
+    view.load_layer_props(str(LYP))
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().layout().top_cell().dbbox()
