@@ -1,14 +1,7 @@
-* Celhys: hysteretic buck macro, top level (hand-written). The Celhys architecture, Top-level pins and Blocks.
-*
-* Pins: VIN (storage capacitor, 2.5-4.5 V), GND, SW (to the 10 uH inductor), VOUT (output sense), VREF (1.200 V,
-* within 1% once VIN has passed 1.8 V on its way up, ahead of `ready`;
-* from the chip's reference), TRIM0..TRIM4 and TEST (1.8 V logic in, pulled down), CMP (1.8 V logic out, supplied
-* from VOUT; high while VOUT is below the falling trip). ngspice is case-blind: no net differs from another only
-* by case (the comparator's VIN-level output is cmpd).
-*
-* Until a block is drawn, the nets between blocks carry estimated parasitics, each marked "estimate":
-* metal resistance on the power nets, wire capacitance on the small nets. In ngspice a subcircuit port named GND
-* is the global ground, so the ground return's metal is lumped into the VIN and SW estimates.
+* Celhys top level
+* ngspice is case-blind, so no net differs from another only by case (the comparator's VIN-level output is cmpd,
+* the 1.8 V pin CMP). A subcircuit port named GND is the global ground, so the ground return's metal is lumped
+* into the VIN and SW estimates. Until a block is drawn, the nets between blocks carry estimated parasitics.
 .subckt celhys VIN GND SW VOUT VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST CMP
 
 * ---- power nets (estimates) ----
@@ -29,7 +22,7 @@ xos   vin_c vout_s GND VREF os_en swh ton oneshot
 * the ZCD reads the switch node at the low side's drain (sw_i), before the pad's metal
 xzcd  vin_c sw_i GND zcd_en zc zcd
 xps   vin_p GND sw_i boot vout_s hs_on ls_on pre ar_on swh powerstage
-xseq  vin_c GND vout_s nb pb ready cmpd ton zc tap VREF TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+xseq  vin_c GND vout_s nb pb ready cmpd ton zc swh tap VREF TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 +     hs_on ls_on pre ar_on os_en zcd_en t0 t1 t2 t3 t4 tst CMP sequencer
 
 * ---- wire capacitance of the small nets (estimates, ~0.1 fF/um of routing) ----

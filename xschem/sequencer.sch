@@ -14,6 +14,7 @@ C {devices/ipin.sym} -600 -100 0 0 {name=p6 lab=ready}
 C {devices/ipin.sym} -600 -80 0 0 {name=p7 lab=cmp}
 C {devices/ipin.sym} -600 -60 0 0 {name=p8 lab=ton}
 C {devices/ipin.sym} -600 -40 0 0 {name=p9 lab=zc}
+C {devices/ipin.sym} -600 -740 0 0 {name=p92 lab=swh}
 C {devices/ipin.sym} -600 -700 0 0 {name=p90 lab=tap}
 C {devices/ipin.sym} -600 -720 0 0 {name=p91 lab=vref}
 C {devices/ipin.sym} -600 -20 0 0 {name=p10 lab=TEST}
@@ -269,14 +270,14 @@ C {devices/lab_pin.sym} 1240 1000 0 1 {name=l186 lab=pre}
 C {devices/lab_pin.sym} 1200 960 0 1 {name=l187 lab=VIN}
 C {devices/lab_pin.sym} 1200 1040 0 1 {name=l188 lab=GND}
 C {dlyf.sym} 1400 1000 0 0 {name=xdp}
-T {precharge length: C_xp with parasitics ~40 fF, 0.5 uA: ~150 ns at tt} 1460 940 0 0 0.2 0.2 {}
+T {precharge length: C_xp with parasitics ~15 fF, 0.5 uA: ~50 ns at tt and 3.3 V, longer at 4.5 V and at ss_cold, where the reverse current at its end must stay above -60 mA} 1460 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1360 980 0 0 {name=l189 lab=pkb}
 C {devices/lab_pin.sym} 1360 1000 0 0 {name=l190 lab=nb}
 C {devices/lab_pin.sym} 1360 1020 0 0 {name=l191 lab=cxp}
 C {devices/lab_pin.sym} 1440 1000 0 1 {name=l192 lab=pdl}
 C {devices/lab_pin.sym} 1400 960 0 1 {name=l193 lab=VIN}
 C {devices/lab_pin.sym} 1400 1040 0 1 {name=l194 lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1120 0 0 {name=C2 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1120 0 0 {name=C2 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1090 0 1 {name=l195 lab=cxp}
 C {devices/lab_pin.sym} 1300 1150 0 1 {name=l196 lab=GND}
 C {inv5.sym} 1600 1000 0 0 {name=xpd}
@@ -309,7 +310,7 @@ C {devices/lab_pin.sym} 640 1300 0 1 {name=l217 lab=offb}
 C {devices/lab_pin.sym} 600 1260 0 1 {name=l218 lab=VIN}
 C {devices/lab_pin.sym} 600 1340 0 1 {name=l219 lab=GND}
 C {nand2_5.sym} 800 1300 0 0 {name=xh1}
-C {devices/lab_pin.sym} 760 1290 0 0 {name=l220 lab=staleb}
+C {devices/lab_pin.sym} 760 1290 0 0 {name=l220 lab=sf}
 C {devices/lab_pin.sym} 760 1310 0 0 {name=l221 lab=offb}
 C {devices/lab_pin.sym} 840 1300 0 1 {name=l222 lab=x2}
 C {devices/lab_pin.sym} 800 1260 0 1 {name=l223 lab=VIN}
@@ -405,7 +406,7 @@ T {The precharge ends on pdone, the delay line's output, which stays high to the
 latch's reset is a level. A reset that ended itself (pdone clearing stale, stale ending pre, pre clearing the
 delay line) lasted a few gate delays and lost the race with the latch at VIN 4.5 V.} 1000 1100 0 0 0.15 0.15 {}
 C {nor2_5.sym} 1000 1160 0 0 {name=xpx}
-C {devices/lab_pin.sym} 960 1150 0 0 {name=l2101 lab=staleb}
+C {devices/lab_pin.sym} 960 1150 0 0 {name=l2101 lab=sf}
 C {devices/lab_pin.sym} 960 1170 0 0 {name=l2102 lab=pdone}
 C {devices/lab_pin.sym} 1040 1160 0 1 {name=l2103 lab=prx}
 C {devices/lab_pin.sym} 1000 1120 0 1 {name=l2104 lab=VIN}
@@ -444,3 +445,59 @@ C {devices/lab_pin.sym} 310 1800 0 0 {name=l2030 lab=db}
 C {devices/lab_pin.sym} 390 1800 0 1 {name=l2031 lab=vlow}
 C {devices/lab_pin.sym} 350 1760 0 1 {name=l2032 lab=VIN}
 C {devices/lab_pin.sym} 350 1840 0 1 {name=l2033 lab=GND}
+T {HS seen (hq): cleared in each packet until pdone, set by swh. A packet that reaches OFF without it sets the
+failed latch (fq), so the next packet precharges as after an idle; fq clears on that packet's pdone} 0 2020 0 0 0.25 0.25 {}
+C {nor2_5.sym} 0 2100 0 0 {name=xhr}
+C {devices/lab_pin.sym} -40 2090 0 0 {name=l3001 lab=pkb}
+C {devices/lab_pin.sym} -40 2110 0 0 {name=l3002 lab=pdone}
+C {devices/lab_pin.sym} 40 2100 0 1 {name=l3003 lab=hr}
+C {devices/lab_pin.sym} 0 2060 0 1 {name=l3004 lab=VIN}
+C {devices/lab_pin.sym} 0 2140 0 1 {name=l3005 lab=GND}
+C {nor2_5.sym} 200 2100 0 0 {name=xhq1}
+C {devices/lab_pin.sym} 160 2090 0 0 {name=l3006 lab=hr}
+C {devices/lab_pin.sym} 160 2110 0 0 {name=l3007 lab=hqb}
+C {devices/lab_pin.sym} 240 2100 0 1 {name=l3008 lab=hq}
+C {devices/lab_pin.sym} 200 2060 0 1 {name=l3009 lab=VIN}
+C {devices/lab_pin.sym} 200 2140 0 1 {name=l3010 lab=GND}
+C {nor2_5.sym} 400 2100 0 0 {name=xhq2}
+C {devices/lab_pin.sym} 360 2090 0 0 {name=l3011 lab=swh}
+C {devices/lab_pin.sym} 360 2110 0 0 {name=l3012 lab=hq}
+C {devices/lab_pin.sym} 440 2100 0 1 {name=l3013 lab=hqb}
+C {devices/lab_pin.sym} 400 2060 0 1 {name=l3014 lab=VIN}
+C {devices/lab_pin.sym} 400 2140 0 1 {name=l3015 lab=GND}
+C {nand2_5.sym} 600 2100 0 0 {name=xfa}
+C {devices/lab_pin.sym} 560 2090 0 0 {name=l3016 lab=off}
+C {devices/lab_pin.sym} 560 2110 0 0 {name=l3017 lab=pk}
+C {devices/lab_pin.sym} 640 2100 0 1 {name=l3018 lab=nfa}
+C {devices/lab_pin.sym} 600 2060 0 1 {name=l3019 lab=VIN}
+C {devices/lab_pin.sym} 600 2140 0 1 {name=l3020 lab=GND}
+C {nor2_5.sym} 800 2100 0 0 {name=xfs}
+C {devices/lab_pin.sym} 760 2090 0 0 {name=l3021 lab=nfa}
+C {devices/lab_pin.sym} 760 2110 0 0 {name=l3022 lab=hq}
+C {devices/lab_pin.sym} 840 2100 0 1 {name=l3023 lab=fs}
+C {devices/lab_pin.sym} 800 2060 0 1 {name=l3024 lab=VIN}
+C {devices/lab_pin.sym} 800 2140 0 1 {name=l3025 lab=GND}
+C {nor2_5.sym} 0 2260 0 0 {name=xfrs}
+C {devices/lab_pin.sym} -40 2250 0 0 {name=l3026 lab=pdl}
+C {devices/lab_pin.sym} -40 2270 0 0 {name=l3027 lab=off}
+C {devices/lab_pin.sym} 40 2260 0 1 {name=l3028 lab=fr}
+C {devices/lab_pin.sym} 0 2220 0 1 {name=l3029 lab=VIN}
+C {devices/lab_pin.sym} 0 2300 0 1 {name=l3030 lab=GND}
+C {nor2_5.sym} 200 2260 0 0 {name=xfq1}
+C {devices/lab_pin.sym} 160 2250 0 0 {name=l3031 lab=fr}
+C {devices/lab_pin.sym} 160 2270 0 0 {name=l3032 lab=fqb}
+C {devices/lab_pin.sym} 240 2260 0 1 {name=l3033 lab=fq}
+C {devices/lab_pin.sym} 200 2220 0 1 {name=l3034 lab=VIN}
+C {devices/lab_pin.sym} 200 2300 0 1 {name=l3035 lab=GND}
+C {nor2_5.sym} 400 2260 0 0 {name=xfq2}
+C {devices/lab_pin.sym} 360 2250 0 0 {name=l3036 lab=fs}
+C {devices/lab_pin.sym} 360 2270 0 0 {name=l3037 lab=fq}
+C {devices/lab_pin.sym} 440 2260 0 1 {name=l3038 lab=fqb}
+C {devices/lab_pin.sym} 400 2220 0 1 {name=l3039 lab=VIN}
+C {devices/lab_pin.sym} 400 2300 0 1 {name=l3040 lab=GND}
+C {nor2_5.sym} 600 2260 0 0 {name=xsf}
+C {devices/lab_pin.sym} 560 2250 0 0 {name=l3041 lab=stale}
+C {devices/lab_pin.sym} 560 2270 0 0 {name=l3042 lab=fq}
+C {devices/lab_pin.sym} 640 2260 0 1 {name=l3043 lab=sf}
+C {devices/lab_pin.sym} 600 2220 0 1 {name=l3044 lab=VIN}
+C {devices/lab_pin.sym} 600 2300 0 1 {name=l3045 lab=GND}

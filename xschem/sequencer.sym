@@ -38,6 +38,9 @@ T {ton} -95 -25 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=zc dir=in}
 L 4 -120 0 -100 0 {}
 T {zc} -95 -5 0 0 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=swh dir=in}
+L 4 100 100 120 100 {}
+T {swh} 95 95 0 1 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=tap dir=in}
 B 5 117.5 117.5 122.5 122.5 {name=vref dir=in}
 L 4 100 120 120 120 {}

@@ -367,23 +367,49 @@ otherwise idle machine took 116 min 49 s: the 36 trimmed runs took the first 46 
 step runs the next 28, and the start-up runs, started 74 minutes in, took about 40 at ff_hot. Still over the 30
 aimed at, and close to 120.
 
-**A packet loop that locks up after a precharge (trimmed, tt, VIN 2.5 V, mismatch sample 5, CI run on commit
-e8ff39b).** The regulate deck of that run wrote its initial solution and nothing more for 45 minutes, when signoff
-stopped it. Rerun with signoff's ngspice start-up file (ngbehavior hsa), the same deck reproduces it: at 269.02 us
-a precharge turns the LS on; when it ends at 269.13 us the reverse current (-20 mA) carries SW to 3.19 V, above
-VIN, and the sequencer raises the LS request with no HS turn-on, as in the stuck packet at ss_cold, 3.3 V above.
-In the 70 ns that the request stands, C_boot falls from 2.49 to 1.35 V, and to 1.06 V by the next packet. The
-UVLO then holds the HS off; the one-shot's clamp ends each packet about 1.65 us after its enable, but a packet
-whose HS never turned on neither precharges nor clears the comparator, so the next one starts at once, and the
-simulator crawls through the retries at 1 ns steps while VOUT sinks. Run without the start-up file (ngspice's
-default compatibility) the same deck took another path and regulated in 138 s (1.81552 V, -16.7 mA, BOOT 5.76 V).
-Not mended yet: a packet ended by the clamp, or one whose HS is held off by the UVLO, should mark C_boot stale so
-that the next packet precharges, and the power stage's refresh should not follow an LS request while SW is above
-VIN. Listed in signoff/pending.
+**A packet loop that locked up after a precharge (trimmed, tt, VIN 2.5 V, mismatch sample 5).** The CI run on
+commit e8ff39b stopped this run at 45 minutes. Rerun with signoff's ngspice start-up file, at 269.13 us a
+precharge ended and, in the same 2.5 ns time step, the OFF latch set with ton low, so the LS was requested straight
+after the precharge and the HS never turned on. The precharge's reverse current (-20 mA) held SW at 3.19 V, above
+VIN. The refresh latch is reset by an NMOS to SW whose gate is driven from VIN, which has no drive there, so the
+refresh PMOS joined BOOT to VIN and C_boot fell from 2.49 to 1.06 V. From then on the UVLO held the HS off, every
+packet was ended by the one-shot's clamp without a precharge, and VOUT sank while the simulator crawled at 1 ns
+steps. We made three changes, so that a packet that goes wrong costs one packet and no more:
 
-**The reverse current after a long precharge moves with the step.** With 40 ns steps between packets the trimmed
-runs at ss_cold, 4.5 V, samples 2 and 3 read -74.3 and -67.6 mA, against -83.3 and -80.4 mA with 20 ns (CI runs
-on commits e8ff39b and 206d977); at tt, 3.3 V the same change moved il_min by 1.7 mA. Both miss -60 mA.
+- Mrk, a PMOS from BOOT with its gate on VIN, resets the refresh latch whenever BOOT is a threshold above VIN,
+  whatever SW does.
+- The sequencer records whether SW rose while the HS was requested (hq, set by swh and cleared at the start of
+  every packet until pdone). A packet that reaches OFF without it sets fq, and the next packet precharges as after
+  an idle; fq clears on that packet's pdone. The sequencer's leaf bench now has a packet whose HS never conducts
+  and checks that the next one precharges.
+- The HS latch's reset no longer depends on how long hs_on was high. st_x follows hs_on up at once and falls
+  through the RC, so every hs_on pulse that can set the latch is followed by a reset pulse. With only the first two
+  changes, a regulate run at ss_cold, 4.5 V, sample 5 got an hs_on pulse of a few ns at the end of a precharge,
+  the latch set without a reset, the HS stayed on and VOUT rose to 4.4 V. benches/blocks/powerstage_runt.sp sends
+  pulses of 2-20 ns: the HS used to stay on after 6 and 9 ns pulses, and is now off after every one.
+
+With the three changes the same deck regulates (1.81073 V, -10.3 mA, two precharges a crossing), and so does the
+ss_cold, 4.5 V, sample 5 run (1.80216 V, -36.6 mA), both by hand from signoff's run folders with the final cells.
+
+**The precharge was longest at 4.5 V and ss_cold.** Its delay line discharges C_xp from VIN to a Schmitt
+trigger's threshold on a bias-derived current, so the precharge grows with VIN and with 1/I_bias, while the
+reverse current it leaves grows at VOUT/L. The trimmed runs at ss_cold, 4.5 V reached -74.3 and -67.6 mA on
+samples 2 and 3 (CI run on commit e8ff39b), and with C_xp at 3 x 3 um still -59.9 mA on sample 3 (a 339 ns
+precharge). C_xp is now 2 x 2 um: 54 ns at tt, 3.3 V in the leaf bench, and -36.2 mA on that sample. A precharge
+only has to top up C_boot after an idle, and a packet whose HS is held off by the UVLO now brings another one.
+
+**Latches that change state inside one time step.** Reading the sequencer's nodes in these runs, we found latches
+whose inputs were both idle changing state within one accepted time step: an OFF latch set 36 ns before ton and
+cleared again with os_en high (two ON phases in one packet), a packet latch reset without zc, `stale` cleared
+without pdone. The trim decks showed the same in the packet and HS latches. They come from the solver, not the
+circuit. On the tt, 2.5 V, sample 5 deck with the fixes above, the whole run at ngspice's default tolerances has
+eleven such events; with chgtol 1e-16 it has one, with reltol 1e-4 none, and mean VOUT is 3.6 mV higher (1.8111
+and 1.8108 against 1.8072 V; ripple within 1.6 mV, efficiency within 0.05 point, il_min within 0.6 mA). chgtol
+1e-15 also clears them (one left) at 1.55 times the time points; trtol 7 with chgtol 1e-15 does not (16 events,
+peak current 140 mA). 50 fF on every latch node did not clear them either. The trim decks now run with trtol 1 and
+chgtol 1e-16, which they can afford. The switching decks keep the default tolerances, because CI cannot yet carry
+1.55 to 1.85 times their points within 120 minutes: their figures include such events, and the design has to
+survive any of them, which is what the three changes above are for. Listed in signoff/pending.
 
 **Step control against run time.** The regulate deck at tt, 3.3 V, code 16, run by hand with seven other runs
 on the machine (ngspice 45, one thread each; commit 2fe8fd4's cells), against tighter settings:
@@ -424,5 +450,5 @@ latch rose and fell back within two steps without its set input: hs_on dipped fo
 latch took the reset but no new set, and the HS stayed off with hs_on high while 68 mA ran down through the LS
 body diode (SW -0.8 V). The clamp, now counted from the enable, ended that packet 1.8 us later and the run
 regulated (1.8025 V, 87.3%, ripple 15.3 mV; the dead time printed for that packet, 1840 ns, is this event).
-Still open: a tighter charge tolerance in the switching decks, compared with the present runs for time and
-figures, or capacitance on the sequencer's latch nodes.
+Both remedies, a tighter charge tolerance and capacitance on the latch nodes, were tried since: see "Latches
+that change state inside one time step" above.
