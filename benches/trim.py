@@ -57,8 +57,12 @@ T_RESET = 3.1e-6         # reset released
 T_START = 4.1e-6         # start high for 2 us
 T_MEAS = 160e-6          # pins and read-outs sampled
 T_STOP = 161e-6
+# Both decks start the bias from an empty start-up capacitor, and `armed` stays clear until `ready` rises: 1.1 us
+# after the start at ff_hot but 6.3 to 10.6 us at ss_cold. The macro must be armed from T_ARMED in both decks.
+T_ARMED = 20e-6
+ARMED_MIN = 0.5          # of VIN: `armed` dips to 0.85 VIN for under 1 ns as the TRIM receivers switch
 # the sweep deck's schedule, s and V
-T_CODES = 2e-6           # code 0 from the start; code k from T_CODES + k * T_STEP; FB read T_SAMPLE before each end
+T_CODES = T_ARMED        # code 0 from the start; code k from T_CODES + k * T_STEP; FB read T_SAMPLE before each end
 T_STEP = 8e-6            # the TRIM receivers (~50 nA loads) take over 2 us to swing at VIN 4.5 V, ff_hot
 T_SAMPLE = 0.05e-6
 T_EARLY = 2e-6           # FB is read again this long before each step's end: both must agree (settled)
@@ -67,6 +71,7 @@ T_EDGE = 3e-9            # pin edges
 V_RATIO = 1.850          # VOUT at which the TEST-high and TEST-low ratios are read (above every trip: no packet)
 V_TOP, V_BOTTOM = 1.890, 1.710   # +/-5% of 1.800 V: beyond the trim range (about -4..+3.75%)
 RAMP = 0.5e3             # V/s: 0.5 mV/us
+T_FLIP = 1e-6            # ramp points this long before CMP's crossing are left out of the divider check
 T_HIGH = T_CODES + NCODES * T_STEP     # code 16; VOUT rises to V_RATIO in 1 us; FB with TEST high at the end
 T_LOW = T_HIGH + T_STEP                # TEST low; FB at the end
 T_UP = T_LOW + T_STEP                  # TEST high; VOUT rises to V_TOP in 1 us
@@ -146,11 +151,10 @@ def read_blocks(text, columns, where):
     return blocks
 
 
-def falling_trip(vout, cmp, where):
-    """VOUT at which CMP first goes high while VOUT falls: the comparator's falling trip referred to VOUT.
+def falling_crossing(vout, cmp, where):
+    """(i, fraction): CMP first crosses VOUT/2 going high between points i and i + 1, at `fraction` of the way.
 
-    vout must fall through the sweep (never rise) and CMP (logic supplied from VOUT) must start low; the crossing of
-    CMP = VOUT/2 is interpolated linearly between the two points around it."""
+    vout must fall through the sweep (never rise) and CMP (logic supplied from VOUT) must start low."""
     if len(vout) < 3 or len(vout) != len(cmp):
         raise TrimError(f"{where}: {len(vout)} sweep points, too few to find a trip")
     if any(b > a for a, b in zip(vout, vout[1:])) or vout[-1] >= vout[0]:
@@ -160,8 +164,15 @@ def falling_trip(vout, cmp, where):
         raise TrimError(f"{where}: CMP is already high at the top of the sweep (VOUT {vout[0]:.4f} V)")
     for i in range(len(x) - 1):
         if x[i] < 0 <= x[i + 1]:
-            return vout[i] + (vout[i + 1] - vout[i]) * (-x[i]) / (x[i + 1] - x[i])
+            return i, -x[i] / (x[i + 1] - x[i])
     raise TrimError(f"{where}: CMP never went high between {vout[0]:.4f} and {vout[-1]:.4f} V")
+
+
+def falling_trip(vout, cmp, where):
+    """VOUT at which CMP first goes high while VOUT falls: the comparator's falling trip referred to VOUT, from
+    the crossing of CMP = VOUT/2 interpolated linearly between the two points around it."""
+    i, fraction = falling_crossing(vout, cmp, where)
+    return vout[i] + (vout[i + 1] - vout[i]) * fraction
 
 
 def check_ratio(vout, fb, where, spread=2e-3):
@@ -174,16 +185,24 @@ def check_ratio(vout, fb, where, spread=2e-3):
         raise TrimError(f"{where}: FB/VOUT moves from {min(ratios):.5f} to {max(ratios):.5f} (a false operating point)")
 
 
-def ramp_trip(rows, start, end, where="the VOUT ramp"):
+def ramp_trip(rows, start, end, where="the VOUT ramp", flip=T_FLIP):
     """(trip, FB/VOUT) from the sweep deck's rows (time, VOUT, CMP, FB) between start and end: the falling trip
-    of the ramp, and the mean divider ratio above it, checked for a false operating point. Only the points before
-    the trip are checked: the comparator's flip kicks FB by a few mV for a fraction of a microsecond."""
+    of the ramp, and the mean divider ratio before it, checked for a false operating point.
+
+    The check stops `flip` before CMP's crossing. As the comparator's first stage regenerates it kicks FB by about
+    2 mV through the input pair, starting some tens of ns before CMP crosses mid-swing and lasting a fraction of a
+    microsecond, and a run with short steps resolves the start of that kick."""
     ramp = [row for row in rows if start <= row[0] <= end]
-    vout, cmp, fb = ([row[i] for row in ramp] for i in (1, 2, 3))
-    trip = falling_trip(vout, cmp, where)
-    above = [(v, f) for v, f in zip(vout, fb) if v > trip]
-    check_ratio([v for v, _ in above], [f for _, f in above], where)
-    return trip, sum(f / v for v, f in above) / len(above)
+    time, vout, cmp, fb = ([row[i] for row in ramp] for i in range(4))
+    i, fraction = falling_crossing(vout, cmp, where)
+    trip = vout[i] + (vout[i + 1] - vout[i]) * fraction
+    t_trip = time[i] + (time[i + 1] - time[i]) * fraction
+    before = [(v, f) for t, v, f in zip(time, vout, fb) if t <= t_trip - flip]
+    if len(before) < 3:
+        raise TrimError(f"{where}: {len(before)} points lie {flip * 1e6:g} us or more before the trip, too few to "
+                        "check the divider")
+    check_ratio([v for v, _ in before], [f for _, f in before], where)
+    return trip, sum(f / v for v, f in before) / len(before)
 
 
 def code_trips(fb_values, trip16, vforced=VFORCED, ncodes=NCODES):
@@ -445,9 +464,22 @@ def check_settled(values, early, names=FB_NAMES, settled=SETTLED):
                         f"({len(moved)} of {len(names)} steps unsettled)")
 
 
+def armed_meas(end):
+    return f"meas tran armed_min min v(xdut.xseq.armed) from={T_ARMED:.9g} to={end:.9g}"
+
+
+def check_armed(values, vin, where, lowest=ARMED_MIN):
+    """`armed` (a VIN-level node) must stay high from T_ARMED on: while it is clear, the divider takes code 0 with
+    TEST low whatever the pins say."""
+    if not values["armed_min"] >= lowest * vin:
+        raise TrimError(f"{where}: `armed` falls to {values['armed_min']:.3f} V after {T_ARMED * 1e6:g} us at VIN "
+                        f"{vin:g} V (the macro was not armed for every read)")
+
+
 def tran_meas():
     probes = [f"v(TRIM{k})" for k in range(5)] + ["v(done)", "v(n2)", "v(n1)", "v(n0)", "v(xdut.fb)"]
-    return "\n".join(f"meas tran {name} find {probe} at={T_MEAS:.9g}" for name, probe in zip(FSM_NAMES, probes))
+    return "\n".join([f"meas tran {name} find {probe} at={T_MEAS:.9g}" for name, probe in zip(FSM_NAMES, probes)]
+                     + [armed_meas(T_MEAS)])
 
 
 def fill(template, fields):
@@ -498,6 +530,7 @@ def trim_code(folder, header, netlist, vin):
     deck = fill(split_template(TEMPLATE.read_text(), "tran"), tran_fields(common_fields(header, netlist, netlist_text, vin)))
     logs = run_decks(folder, {"trim_tran.sp": deck})
     fsm_values = parse_measures(logs["trim_tran.sp"], FSM_NAMES)
+    check_armed(parse_measures(logs["trim_tran.sp"], ["armed_min"]), vin, "the logic's deck")
     code, done, decisions = decode_fsm(fsm_values)
     if not done:
         raise TrimError(f"the trim logic never said done (code {code}, {decisions} decisions)")
@@ -512,7 +545,7 @@ def trim(folder, header, netlist, vin):
     common = common_fields(header, netlist, netlist_text, vin)
     pins, test, vout = schedule()
     sweep_fields = common | {"@@TSTOP@@": f"{T_SWEEP_STOP:.9g}", "@@PWLTEST@@": pwl_text(test),
-                             "@@PWLVOUT@@": pwl_text(vout), "@@FBMEAS@@": fb_meas(),
+                             "@@PWLVOUT@@": pwl_text(vout), "@@FBMEAS@@": fb_meas() + "\n" + armed_meas(T_RAMP),
                              "@@RAMPDATA@@": f"wrdata trim_ramp.txt v(VOUT) v(CMP) v(xdut.fb)"}
     sweep_fields |= {f"@@PWL{k}@@": pwl_text(points) for k, points in enumerate(pins)}
     template = TEMPLATE.read_text()
@@ -522,6 +555,8 @@ def trim(folder, header, netlist, vin):
 
     fsm_values = parse_measures(logs["trim_tran.sp"], FSM_NAMES)
     fb_values = parse_measures(logs["trim_sweep.sp"], FB_NAMES)
+    check_armed(parse_measures(logs["trim_tran.sp"], ["armed_min"]), vin, "the logic's deck")
+    check_armed(parse_measures(logs["trim_sweep.sp"], ["armed_min"]), vin, "the sweep deck")
     check_settled(fb_values, parse_measures(logs["trim_sweep.sp"], FB_EARLY))
     if not (folder / "trim_ramp.txt").exists():
         raise TrimError("the sweep deck wrote no trim_ramp.txt")

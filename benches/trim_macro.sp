@@ -48,6 +48,10 @@ ccmp CMP 0 50f
 .option method=gear
 * KLU: in TEST mode no packet runs, and it saves a fifth of the time; the switching decks run without it
 .option klu
+* Step control as in a deck with a code model (trtol 1) and a charge tolerance below a gate's charge. With
+* ngspice's trtol 7 and chgtol 1e-14 the sweep let the packet latch and the HS latch flip within one step with
+* no input, and the HS drove SW into the forced VOUT.
+.option trtol=1 chgtol=1e-16
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
 * zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
 .ic v(xdut.xbias.su)=0
@@ -87,7 +91,7 @@ rld2 n1 0 100k
 rld3 n0 0 100k
 .control
 set num_threads=1
-save v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(done) v(n2) v(n1) v(n0) v(xdut.fb) v(CMP)
+save v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(done) v(n2) v(n1) v(n0) v(xdut.fb) v(CMP) v(xdut.xseq.armed)
 tran 20n @@TSTOP@@ 0 100n
 @@TRANMEAS@@
 quit
@@ -95,8 +99,9 @@ quit
 *@@ end
 
 *@@ sweep
-* trim.py's waveforms: code 0..31 for 2 us each with VOUT at 1.800 V and TEST high (FB sampled at the end of each
-* step); VOUT up to 1.850 V at code 16, FB with TEST high, then low (packets stay off: VOUT is above every trip);
+* trim.py's waveforms: from 20 us, once `ready` has risen and the macro is armed again, code 0..31 for 8 us each
+* with VOUT at 1.800 V and TEST high (FB sampled near the end of each step); VOUT up to 1.850 V at code 16, FB with
+* TEST high, then low (packets stay off: VOUT is above every trip);
 * then TEST high while the tester steps VOUT to 1.890 V and ramps it down at 0.5 mV/us: the falling trip,
 * approached from above as in the trim. Pin edges 3 ns, through the 1 kOhm and 1 pF above.
 vforce VOUT 0 pwl(@@PWLVOUT@@)
@@ -115,7 +120,7 @@ vtest dt 0 pwl(@@PWLTEST@@)
 @@NODESET@@
 .control
 set num_threads=1
-save v(VOUT) v(CMP) v(xdut.fb)
+save v(VOUT) v(CMP) v(xdut.fb) v(xdut.xseq.armed)
 tran 20n @@TSTOP@@ 0 100n
 @@FBMEAS@@
 set wr_singlescale

@@ -4,6 +4,7 @@ and scaling, the ideal-code pick, the divider's starting guess, the regulate dec
 Run from the project's root: python3 -m unittest discover -s tests
 """
 
+import re
 import sys
 import unittest
 from pathlib import Path
@@ -65,14 +66,59 @@ class Ramp(unittest.TestCase):
         return blocks[0]
 
     def test_case_file(self):
-        # an excerpt of a ramp at tt: CMP rises between rows 7 and 8, and the comparator's flip kicks FB by 2 mV
+        # an excerpt of a ramp at tt that starts 0.7 us before the trip: CMP rises between rows 7 and 8, and the
+        # comparator's flip kicks FB by 2 mV after it. Read up to the crossing it gives the trip and the ratio, but
+        # it is too short for the bench's own check
         rows = self.rows()
         (v7, c7), (v8, c8) = ((rows[i][1], rows[i][2]) for i in (7, 8))
         expected = v7 + (v8 - v7) * (v7 / 2 - c7) / ((c8 - v8 / 2) + (v7 / 2 - c7))
-        trip, ratio = trim.ramp_trip(rows, 0, 1)
+        trip, ratio = trim.ramp_trip(rows, 0, 1, flip=0)
         self.assertAlmostEqual(trip, expected, places=9)
         self.assertAlmostEqual(trip, 1.81491, places=4)
         self.assertAlmostEqual(ratio, 0.66445, places=4)
+        with self.assertRaises(trim.TrimError):
+            trim.ramp_trip(rows, 0, 1)
+
+    def test_kick_before_the_crossing(self):
+        # rows of a ramp at ff_hot, sample 3, with 0.1 us steps at most (time, VOUT, CMP, FB): five more than 1 us
+        # before the trip, then the comparator's first stage kicks FB up by 2.7 mV from 19 ns before CMP crosses
+        # VOUT/2 between the last two but one
+        rows = [[472.57404133e-6, 1.8012129793, 9.37e-09, 1.1960095930],
+                [473.07404133e-6, 1.8009629793, 9.37e-09, 1.1958436179],
+                [473.57404133e-6, 1.8007129793, 9.37e-09, 1.1956776565],
+                [474.07404133e-6, 1.8004629793, 9.37e-09, 1.1955117254],
+                [474.37404133e-6, 1.8003129793, 9.37e-09, 1.1954121940],
+                [474.97404133e-6, 1.8000129793, 9.37e-09, 1.1952133875],
+                [475.57215007e-6, 1.7997139250, 9.37e-09, 1.1953967852],
+                [475.58959889e-6, 1.7997052006, 5.84e-08, 1.1968509593],
+                [475.59489303e-6, 1.7997025535, -8.11e-04, 1.1974807843],
+                [475.59554449e-6, 1.7997022278, 0.20759101324, 1.1975481250],
+                [475.59649048e-6, 1.7997017548, 0.84491955996, 1.1976704477],
+                [475.59656381e-6, 1.7997017181, 0.89165346466, 1.1976786972],
+                [475.59663991e-6, 1.7997016800, 0.93952794234, 1.1976872021],
+                [475.59681995e-6, 1.7997015900, 1.04968282530, 1.1977070687]]
+        (v0, c0), (v1, c1) = ((rows[i][1], rows[i][2]) for i in (11, 12))
+        trip, ratio = trim.ramp_trip(rows, 0, 1)
+        self.assertAlmostEqual(trip, v0 + (v1 - v0) * (v0 / 2 - c0) / ((c1 - v1 / 2) + (v0 / 2 - c0)), places=12)
+        self.assertAlmostEqual(trip, 1.7997017, places=7)
+        self.assertAlmostEqual(ratio, sum(row[3] / row[1] for row in rows[:5]) / 5, places=12)
+        self.assertAlmostEqual(ratio, 0.6640024, places=7)
+        # read up to the crossing, the kick takes FB/VOUT from 0.66400 to 0.66549, off the divider's line
+        with self.assertRaises(trim.TrimError):
+            trim.ramp_trip(rows, 0, 1, flip=0)
+
+    def test_window_before_the_trip(self):
+        # FB/VOUT = 2/3 on a 0.5 mV/us ramp, CMP crossing VOUT/2 at 10.05 us; FB 4 mV high from 9.8 us is the kick,
+        # left out, but 1.5 us before the trip it is a false operating point
+        rows = [[1e-7 * k, 1.85 - 5e-5 * k, 0.0 if k <= 100 else 1.85 - 5e-5 * k, (2 / 3) * (1.85 - 5e-5 * k)]
+                for k in range(120)]
+        kicked = [row[:3] + [row[3] + (4e-3 if row[0] >= 9.8e-6 else 0.0)] for row in rows]
+        trip, ratio = trim.ramp_trip(kicked, 0, 1)
+        self.assertAlmostEqual(trip, 1.85 - 5e-5 * 100.5, places=9)
+        self.assertAlmostEqual(ratio, 2 / 3, places=12)
+        early = [row[:3] + [row[3] + (4e-3 if 8.5e-6 <= row[0] < 8.6e-6 else 0.0)] for row in rows]
+        with self.assertRaises(trim.TrimError):
+            trim.ramp_trip(early, 0, 1)
 
     def test_false_operating_point_fails(self):
         rows = [[1e-6 * k, 1.85 - 0.01 * k, 0.0 if k < 6 else 1.8, (2 / 3) * (1.85 - 0.01 * k)] for k in range(8)]
@@ -144,6 +190,35 @@ class Settled(unittest.TestCase):
         early["fb_c08_early"] = 1.2 - 0.0004    # either sign
         with self.assertRaises(trim.TrimError):
             trim.check_settled(values, early)
+
+
+class Armed(unittest.TestCase):
+    def test_threshold(self):
+        # half of VIN: 2.3 V passes at 4.5 V and 2.2 V does not; at 2.5 V the same 2.2 V passes
+        trim.check_armed({"armed_min": 3.83}, 4.5, "t")
+        trim.check_armed({"armed_min": 2.3}, 4.5, "t")
+        trim.check_armed({"armed_min": 2.2}, 2.5, "t")
+        for value in (2.2, 0.02, -0.1, float("nan")):
+            with self.assertRaises(trim.TrimError, msg=value):
+                trim.check_armed({"armed_min": value}, 4.5, "t")
+
+    def test_measure_missing_or_garbled_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.parse_measures("fb_c00 = 1.2405\n", ["armed_min"])
+        with self.assertRaises(trim.TrimError):
+            trim.parse_measures("armed_min = 4.3x at= 2.8e-05\n", ["armed_min"])
+        line = "armed_min           =  4.319673e+00 at=  2.800441e-05\n"
+        self.assertAlmostEqual(trim.parse_measures(line, ["armed_min"])["armed_min"], 4.319673, places=9)
+
+    def test_reads_start_armed(self):
+        # every FB read, and the window of both checks, lie after T_ARMED
+        reads = [float(at) for at in re.findall(r"at=(\S+)", trim.fb_meas())]
+        self.assertEqual(len(reads), 2 * len(trim.FB_NAMES))
+        self.assertGreater(min(reads), trim.T_ARMED)
+        for text, end in ((trim.armed_meas(trim.T_RAMP), trim.T_RAMP), (trim.tran_meas(), trim.T_MEAS)):
+            window = re.search(r"armed_min min v\(xdut\.xseq\.armed\) from=(\S+) to=(\S+)", text)
+            self.assertAlmostEqual(float(window[1]), trim.T_ARMED, delta=1e-12)
+            self.assertAlmostEqual(float(window[2]), end, delta=1e-12)
 
 
 class PickIdeal(unittest.TestCase):
@@ -339,6 +414,9 @@ class Command(unittest.TestCase):
                for deck in (tran, sweep)]
         self.assertEqual(kit[0], kit[1])
         self.assertEqual(len(kit[0]), 1)
+        # both decks take the same step control
+        for deck in (tran, sweep):
+            self.assertEqual(re.findall(r"(?m)^\.option trtol=\S+ chgtol=\S+$", deck), [".option trtol=1 chgtol=1e-16"])
 
     def test_schedule(self):
         pins, test, vout = trim.schedule()
