@@ -174,6 +174,18 @@ code-0 phase from 4 to 8 clocks.
 **CMP rang from point to point.** After the comparator's flip the CMP pin alternated between 1.787 and 1.841 V from
 one time point to the next: the trapezoidal rule again. Fix: `.option method=gear` in the trim decks.
 
+**The sweep found the HS on and read FB before the macro was armed (ff_hot, ss_cold).** At trtol 7 (the sweep
+deck has no code model) and chgtol 1e-14, the packet latch and the HS latch flipped within one step with no input,
+at code changes, the TEST edge and the comparator's flip; the HS then drove SW into the forced VOUT for about
+9.5 us and FB rose 15 mV, which the ratio check read as a false operating point (ff_hot nominal) and the settling
+check as unsettled reads (ff_hot samples 1, 3 and 5). At ss_cold, `ready`, and with it `armed`, rises 6.3 to
+10.6 us after the bias starts, later than the first code's reads (sample 5). Fix: both trim decks take trtol 1 and
+chgtol 1e-16 (1.8 times the points of the sweep, about 90 s a run), the code sweep starts at 20 us with `armed`
+checked high from there, and the ramp's ratio check stops 1 us before CMP's crossing, because the finer steps now
+resolve the comparator's 2.7 mV kick on FB, which starts 19 ns before it. trim_error is then met at every corner
+and sample (0 or 1 code, 5 decisions; `signoff sim signoff/celhys.toml trim --samples 5` at each corner on
+commit ce24773).
+
 **HS stuck on after a zero-width request (VIN 4.5 V, ss_cold).** VOUT rose to VIN within 100 us. Cause: two
 faults met. The sequencer set its packet latch at the blanking's end while zc (the latch's reset, now held on
 through blanking) was still high, which left a zero-width pulse on hs_on; and the power stage's set pulse fired
