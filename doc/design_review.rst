@@ -4,7 +4,7 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
-Statuses are from `.ci/run` on a clean clone of commit e8ff39b (2026-12-23), whose figures are in
+Statuses are from `.ci/run` on a clean clone of commit bbfe401 (2026-12-23), whose figures are in
 doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
 one bench at one corner.
 
@@ -29,19 +29,19 @@ one bench at one corner.
      - serious
      - Comparator of 130 ns at tt (tail of eight units); blanking longer than its delay.
      - ripple; regulate prints packets_per_crossing
-     - met: ripple at most 50 mV at every corner and VIN; ss_cold 2.5 V is the worst (doc/corners.md)
+     - met: ripple at most 50 mV at every corner and VIN; tt, 2.5 V is the worst, 47.3 mV (doc/corners.md)
    * - R3
      - The trim centres the valley of the ripple while the rows judge the mean.
      - margin
      - TEST offset segment in the divider (+0.365% of VOUT), switched in only during the trim.
      - vout_trimmed, vout_trimmed_mismatch
-     - met where the trim runs: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run that gave a value (tt, 2.5 V, sample 5 locks up after a precharge, listed); the 1% stretch is missed on some samples
+     - met: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run at every corner and sample (1.7930-1.8215 V); the 1% stretch row (nominal sample) is met, and two samples at ss_cold, 2.5 V lie outside 1% (1.8186 and 1.8215 V)
    * - R4
      - CI cannot finish in 30 minutes (ringing idle, long closed-loop runs).
      - process
      - Anti-ring switch in idle; settled starts; a fixed count of crossings; KLU in the trim and start-up decks.
      - .ci/run prints its wall time
-     - open: .ci/run takes well over the 30 minutes aimed at (wall time in doc/design-notes.md)
+     - open: .ci/run takes 37 minutes against the 30 aimed at (wall time in doc/design-notes.md)
    * - R5
      - The floating HS latch wakes on at power-up and turns the HS on in reset or in precharge.
      - serious
@@ -102,15 +102,19 @@ one bench at one corner.
        on one mismatch sample, -395 mA, BOOT 10.78 V, regulation lost.
      - serious
      - The delay line runs from the packet latch alone, so the ``stale`` latch's reset is a level held to the
-       packet's end.
-     - reverse_current rows and node rows of every closed-loop bench; precharges printed
-     - open: one precharge a crossing; reverse_current met in regulate, step, startup and collapse at every corner and on the trimmed nominal sample; open on two mismatch samples at ss_cold, 4.5 V (-74.3 and -67.6 mA, the precharge's length at 70 nA of bias), and at tt, 2.5 V, sample 5 a precharge's end leaves SW above VIN with the LS requested, C_boot empties and the loop locks up (design notes); listed
+       packet's end. Since then: a packet that reaches OFF without SW having risen makes the next one precharge,
+       the refresh latch resets whenever BOOT is a threshold above VIN, every hs_on pulse is followed by an HS
+       latch reset, and C_xp is 2 x 2 um (design notes).
+     - reverse_current rows and node rows of every closed-loop bench; precharges printed; the sequencer's leaf
+       bench and benches/blocks/powerstage_runt.sp
+     - fixed: reverse_current met in regulate, step, startup, collapse and trimmed at every corner and sample
+       (-36.2 mA at worst, ss_cold, 4.5 V, sample 3); BOOT at most 9.95 V
    * - P2
      - The one-shot trips on a PMOS threshold, so the peak current runs 63-66 mA at ff_hot and 90-125 mA at ss_cold.
      - margin
      - An NMOS comparator against VREF ends the ramp; only R1 x C1 sets K.
      - packet_peak, oneshot_first_packet
-     - fixed: packet_peak 78-114 mA over every corner and VIN; oneshot_first_packet within 1%
+     - fixed: packet_peak 80-114 mA over every corner and VIN; oneshot_first_packet within 1%
    * - P3
      - ``ready`` rises with no bias current when the start-up is dead.
      - serious
@@ -129,9 +133,8 @@ one bench at one corner.
      - KLU in the trim and start-up decks; trtol kept at 7 in the start-up and collapse decks and 40 ns steps at
        most in the regulate deck, each compared with tighter runs (design notes, Step control against run time).
      - .ci/run wall time
-     - open: 116 min 49 s on a clean clone of commit e8ff39b (the official run on commit 2fe8fd4 passed 120
-       minutes); signoff starts the start-up runs after the trimmed, trim, regulate and step runs (74 minutes in),
-       and the one at ff_hot then takes about 40
+     - open: 37 min 09 s on a clean clone of commit bbfe401 (116 min 49 s on commit e8ff39b, whose trimmed run
+       at tt, 2.5 V, sample 5 locked up and held a core for 45 minutes); still over the 30 aimed at
    * - P6
      - The divider is in res_high_po, not the specification's res_xhigh_po.
      - departure
@@ -144,7 +147,7 @@ one bench at one corner.
      - serious
      - Every closed-loop bench prints vboot_max, vboot_sw_max and vsw_max over the whole run.
      - boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed
-     - fixed: boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed met at every corner and sample that gave a value (the trimmed run at tt, 2.5 V, sample 5 locks up after a precharge, listed)
+     - fixed: boot_node, boot_gate and sw_node rows of step, startup, collapse and trimmed met at every corner and sample
    * - P8
      - No feedback loop was shown stable.
      - margin

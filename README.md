@@ -47,31 +47,32 @@ review's findings and where they stand are in doc/design_review.rst.
 ## Results
 
 Figures on the schematic netlists (the seven xschem leaves, spice/celhys.spice with estimated metal and wire
-loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit e8ff39b (2026-12-23, 116 min
-49 s). Every value of that run is in doc/corners.md, generated from its spec/values.csv by benches/record.py. That
-run ended SIGNOFF FAIL because one trimmed run (tt, VIN 2.5 V, mismatch sample 5) locked up: after a precharge,
-C_boot emptied and the UVLO held the HS off at every later packet (doc/design-notes.md), so the simulation crawled
-until signoff stopped it at 45 minutes and four rows had no value there; those rows are now listed. Everything else that failed is in signoff/pending. The drawn
-comparator, divider and bias are judged on their extracted netlists in their own configurations (below); the
-whole circuit does not use them yet.
+loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit bbfe401 (2026-12-23,
+37 min 09 s for the whole of `.ci/run`). Every value of that run is in doc/corners.md, generated from its
+spec/values.csv by benches/record.py. The run ended SIGNOFF OPEN: every row that has a circuit is met at every
+corner and sample, and what failed (the six rows of the model, the trim logic's own benches and its flow) is in
+signoff/pending. The drawn comparator, divider and bias are judged on their extracted netlists in their own
+configurations (below); the whole circuit does not use them yet.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8062 | 1.8052 | 1.8013 |
-| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7972-1.8018 | 1.7982-1.8054 | 1.7972-1.7988 |
-| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7906-1.8234 | 1.7902-1.8207 | 1.7934-1.8135 |
-| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 25.0 | 36.5 | 25.9 |
-| efficiency, 1 mA, 3.3 V | >= 75% | 90.5 | 86.4 | 91.3 |
+| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8052 | 1.8037 | 1.8027 |
+| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7983-1.8083 | 1.7999-1.8074 | 1.7965-1.7966 |
+| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7930-1.8172 | 1.7934-1.8215 | 1.7947-1.8154 |
+| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 47.3 | 34.8 | 18.1 |
+| efficiency, 1 mA, 3.3 V | >= 75% | 90.5 | 90.3 | 91.2 |
 | quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.65 | - | - |
-| dip, 0.1 to 5 mA | <= 80 mV | 16.7 | 28.6 | 11.7 |
-| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.041% / 1.817 V | 0.217% / 1.822 V | 0.003% / 1.810 V |
-| boot_node_rating (BOOT) | <= 10.5 V | 9.85 | 9.81 | 9.65 |
-| trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | 1 / 5 | 0 / 5 | no value (pending) |
-| packet_peak (project row) | 75-125 mA | 97-103 | 106-114 | 78-83 |
-| restart_after_collapse (project row) | 1.773-1.827 V | 1.8022 | 1.8135 | 1.7995 |
+| dip, 0.1 to 5 mA | <= 80 mV | 19.7 | 19.8 | 11.0 |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.212% / 1.809 V | 0.011% / 1.825 V | 0.019% / 1.812 V |
+| boot_node_rating (BOOT) | <= 10.5 V | 9.73 | 9.83 | 9.56 |
+| trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | 1 / 5 | 0 / 5 | 1 / 5 |
+| packet_peak (project row) | 75-125 mA | 97-109 | 90-114 | 80-83 |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8013 | 1.8032 | 1.8048 |
 
-The mismatch row's tt range leaves out sample 5 at 2.5 V (the run that stopped); the trimmed BOOT reaches 10.19 V
-at ss_cold, 4.5 V, sample 2, where the reverse current after the precharge is -74.3 mA (pending).
+The ripple at tt, 2.5 V (47.3 mV, one crossing in three carrying a second packet) has the least margin. The
+switching decks run at ngspice's default charge tolerance, at which a latch can change state inside one time step;
+their figures include such events (doc/design-notes.md, "Latches that change state inside one time step"; listed
+in signoff/pending).
 
 ## Drawn blocks
 
@@ -81,7 +82,7 @@ at ss_cold, 4.5 V, sample 2, where the reverse current after the precharge is -7
 | divider | 10948 um2 | 0 errors | match | FB ratio at code 16 within 0.1% of 2/3: met |
 | bias | 6262 um2 | 0 errors | match | current 50 us after a 10 us and a 1 ms VIN ramp, at least 20 nA: met |
 
-From `signoff run signoff/BLOCK.toml` on commit e8ff39b. Pictures (`make layout`): doc/comparator-layout.png,
+From `signoff run signoff/BLOCK.toml` in the same `.ci/run` on commit bbfe401 (the same figures as on commit e8ff39b). Pictures (`make layout`): doc/comparator-layout.png,
 doc/divider-layout.png, doc/bias-layout.png.
 
 ## Use

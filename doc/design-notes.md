@@ -377,7 +377,10 @@ the run. The 30 minutes aimed at are far off. The official CI run on commit 2fe8
 finish within its 120 minutes. On commit e8ff39b (the step settings below) `.ci/run` on a clean clone of an
 otherwise idle machine took 116 min 49 s: the 36 trimmed runs took the first 46 minutes, the trim, regulate and
 step runs the next 28, and the start-up runs, started 74 minutes in, took about 40 at ff_hot. Still over the 30
-aimed at, and close to 120.
+aimed at, and close to 120. On commit bbfe401 (the packet loop's repairs below), `.ci/run` on a clean clone took 37 min 09 s, with
+one other simulation on the machine for part of it: the 36 trimmed runs took 30 minutes and the start-up runs 8 to
+12 (22 to 40 before). The locked-up run no longer holds a core for 45 minutes; why the start-up runs became two to three
+times faster was not analysed.
 
 **A packet loop that locked up after a precharge (trimmed, tt, VIN 2.5 V, mismatch sample 5).** The CI run on
 commit e8ff39b stopped this run at 45 minutes. Rerun with signoff's ngspice start-up file, at 269.13 us a
