@@ -76,6 +76,9 @@ iload VOUT 0 {iload}
 * Gear integration: with the trapezoidal rule the logic's latch nodes rang from point to point (+-4 V) at the
 * SW edges at VIN 4.5 V and set and reset the packet latch falsely.
 .option method=gear
+* charge tolerance 1e-15 C: at ngspice's default (1e-14) the step control misses a latch of minimum gates that
+* flips inside one step with its inputs idle
+.option chgtol=1e-15
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
 * zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
 .ic v(xdut.xbias.su)=0

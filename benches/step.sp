@@ -81,6 +81,9 @@ bload VOUT 0 i = {ilo} + {ihi - ilo}*v(trig)
 .option noopiter
 * Gear integration: the trapezoidal rule rings the logic's latch nodes at the SW edges (as in the regulate bench)
 .option method=gear
+* charge tolerance 1e-15 C: at ngspice's default (1e-14) the step control misses a latch of minimum gates that
+* flips inside one step with its inputs idle
+.option chgtol=1e-15
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the
 * zero-current state of the beta multiplier, which a deck with no VIN ramp otherwise may
 .ic v(xdut.xbias.su)=0

@@ -445,7 +445,7 @@ C {devices/lab_pin.sym} 310 1800 0 0 {name=l2030 lab=db}
 C {devices/lab_pin.sym} 390 1800 0 1 {name=l2031 lab=vlow}
 C {devices/lab_pin.sym} 350 1760 0 1 {name=l2032 lab=VIN}
 C {devices/lab_pin.sym} 350 1840 0 1 {name=l2033 lab=GND}
-T {HS seen (hq): cleared in each packet until pdone, set by swh. A packet that reaches OFF without it sets the
+T {HS seen (hq): cleared in each packet until pdone, set by swh. A packet that reaches OFF after pdone without it sets the
 failed latch (fq), so the next packet precharges as after an idle; fq clears on that packet's pdone} 0 2020 0 0 0.25 0.25 {}
 C {nor2_5.sym} 0 2100 0 0 {name=xhr}
 C {devices/lab_pin.sym} -40 2090 0 0 {name=l3001 lab=pkb}
@@ -467,7 +467,7 @@ C {devices/lab_pin.sym} 400 2060 0 1 {name=l3014 lab=VIN}
 C {devices/lab_pin.sym} 400 2140 0 1 {name=l3015 lab=GND}
 C {nand2_5.sym} 600 2100 0 0 {name=xfa}
 C {devices/lab_pin.sym} 560 2090 0 0 {name=l3016 lab=off}
-C {devices/lab_pin.sym} 560 2110 0 0 {name=l3017 lab=pk}
+C {devices/lab_pin.sym} 560 2110 0 0 {name=l3017 lab=pkd}
 C {devices/lab_pin.sym} 640 2100 0 1 {name=l3018 lab=nfa}
 C {devices/lab_pin.sym} 600 2060 0 1 {name=l3019 lab=VIN}
 C {devices/lab_pin.sym} 600 2140 0 1 {name=l3020 lab=GND}
@@ -501,3 +501,10 @@ C {devices/lab_pin.sym} 560 2270 0 0 {name=l3042 lab=fq}
 C {devices/lab_pin.sym} 640 2260 0 1 {name=l3043 lab=sf}
 C {devices/lab_pin.sym} 600 2220 0 1 {name=l3044 lab=VIN}
 C {devices/lab_pin.sym} 600 2300 0 1 {name=l3045 lab=GND}
+T {pkd = pk and pdone: a packet whose OFF comes before pdone is not judged, so a precharge never starts in its OFF phase} 0 2400 0 0 0.2 0.2 {}
+C {nor2_5.sym} 800 2260 0 0 {name=xfd}
+C {devices/lab_pin.sym} 760 2250 0 0 {name=l3200 lab=pkb}
+C {devices/lab_pin.sym} 760 2270 0 0 {name=l3201 lab=pdl}
+C {devices/lab_pin.sym} 840 2260 0 1 {name=l3202 lab=pkd}
+C {devices/lab_pin.sym} 800 2220 0 1 {name=l3203 lab=VIN}
+C {devices/lab_pin.sym} 800 2300 0 1 {name=l3204 lab=GND}

@@ -50,7 +50,8 @@ let tmp = 1e6*iq
 set iq_ua = $&tmp
 * run 2: steps between the trips +/- 10 mV, 5 ns edges
 alter @vfb[pwl] = [ 0 $&lo 100u $&lo 100.005u $&hi 200u $&hi 200.005u $&lo 300u $&lo ]
-tran 2n 300u 0 0.5u
+* steps of 2 ns at most: the delay is read from a 5 ns edge
+tran 2n 300u 0 2n
 meas tran td_f when v(cmp)=$&half fall=1 td=99u
 meas tran td_r when v(cmp)=$&half rise=1 td=199u
 let delay_fall_ns = 1e9*(td_f - 100.0025u)

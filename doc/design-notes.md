@@ -75,7 +75,7 @@ trim were not run on any attempt, and the longer units and a `.nodeset` from the
 in the whole circuit. The divider therefore stays in res_high_po, and the item is open in signoff/pending.
 
 **comparator: too slow.** The first cut took 415 ns at 10 mV overdrive. Cause: the tail of one unit current left
-the output nodes slewing. Fix: tail of 8 units; 130 ns at tt, 209 ns at ss_cold (limit 0.2 us there is still open).
+the output nodes slewing. Fix: tail of 8 units; 130 ns at tt, 209 ns at ss_cold (now nine units and clamps, see Layout).
 
 **comparator: hysteresis lost.** With W=1 loads the cross-coupled pair did not overcome the diode loads, so the
 hysteresis was under 1 mV. Fix: diode loads W=2, cross-coupled W=2.4 (L=1); 5.1 mV at FB at tt.
@@ -332,7 +332,8 @@ The comparator's delay (130 ns at tt) puts its noise bandwidth near 1 MHz, so ab
 estimate; the 10 MHz column is an upper bound, inflated where the first stage's gain falls. Code 0 with TEST low
 keeps every divider switch off, because a fully-on nfet_g5v0d10v5 gives negative thermal noise in `.noise`. The
 kit's res_high_po does make thermal noise in `.noise` (a single 188 kOhm unit: 56.0 nV/rtHz against 55.9 from
-4kTR). This is an estimate from `.noise`, not a transient result.
+4kTR). This is an estimate from `.noise`, not a transient result. The table is from the comparator before its clamps and ninth tail unit
+(see Layout); its delay at tt is now 74 ns, which widens the noise bandwidth, and the estimate was not rerun.
 
 ## Layout
 
@@ -348,12 +349,20 @@ bias.toml): zero DRC errors and an LVS match on all three; the divider's FB rati
 bin of the kit's 5 V models and the cross-coupled pair no longer won against the diode loads. Fix: the loads keep
 their schematic widths; the pair's fingers of W 2 stay within 4% of the schematic's hysteresis.
 
-**comparator: slower drawn than in schematic.** Extracted (capacitance only), the delay at 10 mV of overdrive is
+**comparator: slower drawn than in schematic.** Extracted (capacitance only), the delay at 10 mV of overdrive was
 352 ns at tt, 416 ns at ss_cold and 177 ns at ff_hot against 200 ns (131, 208 and 92 ns on the schematic). Cause:
-the second stage runs on about 0.2 uA and the first stage's loads on 0.2-0.4 uA, so the few fF of wiring on c, d
-and the loads' gates add about as much as the devices. Not mended yet: more current in those branches (the
-quiescent current has 0.85 uA of room to 3.5 uA at tt) or a tighter floorplan of those nets; listed in
-signoff/pending.
+after the step, the losing side of the latch (a or b) had to slew a full PMOS threshold, about 1 V, on about a
+tenth of the tail current, through 20-23 fF of which the wiring was nearly half; more current alone could not do
+it (the schematic took 205 ns at ss_cold with no wiring at all). Fix: two native NMOS clamps (nfet_05v0_nvt,
+W 0.42 L 0.9), diode-connected between a and b in opposite directions, hold the swing to about 0.4 V and are off
+near the trips, so the trips move by less than 0.1 mV; nine tail units instead of eight (0.88 uA at tt); MN6
+twice MN5; and a layout with every signal net on one metal-2 track between the two rows (wiring 60 fF, was 74).
+The bench read its delays with steps of up to 0.5 us, so the figures jumped between a few values; it now steps
+2 ns at most, and the rising edge, now the slower one, has its own row. `signoff run signoff/comparator.toml`:
+fall 134.6 / 148.5 / 92.5 ns, rise 164.6 / 175.9 / 116.6 ns at tt / ss_cold / ff_hot; on the schematic at tt
+74 and 94 ns, hysteresis 5.0 mV, 0.88 uA. The clamps cut the hysteresis at hot, low VIN (6.10 to 4.55 mV at ff,
+85 C, 2.5 V), and the kit's corner files move the native device's threshold by only about 20 mV, so its spread
+is probably under-represented.
 
 **divider: one unit for every segment.** 122 res_high_po units of W 0.69 L 38.32 in one row (126 stripes with
 two dummies at each end), every segment in mirrored halves about the centre, the binary bits nearest it. A slip
