@@ -4,7 +4,7 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
-Statuses are from `.ci/run` on a clean clone of commit bbfe401 (2026-12-23), whose figures are in
+Statuses are from `.ci/run` on a clean clone of commit 009663a (2026-12-24), whose figures are in
 doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
 one bench at one corner.
 
@@ -29,25 +29,27 @@ one bench at one corner.
      - serious
      - Comparator of 130 ns at tt (tail of eight units); blanking longer than its delay.
      - ripple; regulate prints packets_per_crossing
-     - met: ripple at most 50 mV at every corner and VIN; tt, 2.5 V is the worst, 47.3 mV (doc/corners.md)
+     - met: ripple at most 50 mV at every corner and VIN; ss_cold, 2.5 V is the worst, 29.2 mV (doc/corners.md)
    * - R3
      - The trim centres the valley of the ripple while the rows judge the mean.
      - margin
      - TEST offset segment in the divider (+0.365% of VOUT), switched in only during the trim.
      - vout_trimmed, vout_trimmed_mismatch
-     - met: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run at every corner and sample (1.7930-1.8215 V); the 1% stretch row (nominal sample) is met, and two samples at ss_cold, 2.5 V lie outside 1% (1.8186 and 1.8215 V)
+     - met: vout_trimmed and vout_trimmed_mismatch within 1.5% on every run at every corner and sample (1.7916-1.8162 V); the 1% stretch row (nominal sample) is met
    * - R4
      - CI cannot finish in 30 minutes (ringing idle, long closed-loop runs).
      - process
      - Anti-ring switch in idle; settled starts; a fixed count of crossings; KLU in the trim and start-up decks.
      - .ci/run prints its wall time
-     - open: .ci/run takes 37 minutes against the 30 aimed at (wall time in doc/design-notes.md)
+     - open: .ci/run takes 40 minutes against the 30 aimed at (wall time in doc/design-notes.md)
    * - R5
      - The floating HS latch wakes on at power-up and turns the HS on in reset or in precharge.
      - serious
      - Reset-dominant latch with a BOOT-SW UVLO clamp; HS held in reset while ``ready`` is low.
      - startup bench presets the latch on with C_boot empty
-     - met: the startup bench wakes the latch on with C_boot empty at every corner
+     - open: the startup rows are met with the latch woken on, but in the start-up runs the HS latch also sets with
+       hs_on low as a packet ends, and the next precharge turns the LS on against the HS (VIN-pin peak 1133 mA at
+       tt in the CI run on commit 009663a, 413-815 mA on commit bbfe401; design notes); listed
    * - R6
      - TEST and TRIM come from logic powered by the rising rail: TEST=1 locks start-up, code 31 overshoots.
      - serious
@@ -108,7 +110,7 @@ one bench at one corner.
      - reverse_current rows and node rows of every closed-loop bench; precharges printed; the sequencer's leaf
        bench and benches/blocks/powerstage_runt.sp
      - fixed: reverse_current met in regulate, step, startup, collapse and trimmed at every corner and sample
-       (-36.2 mA at worst, ss_cold, 4.5 V, sample 3); BOOT at most 9.95 V
+       (-28.6 mA at worst in the trimmed runs, ss_cold, 4.5 V, sample 3); BOOT at most 9.91 V
    * - P2
      - The one-shot trips on a PMOS threshold, so the peak current runs 63-66 mA at ff_hot and 90-125 mA at ss_cold.
      - margin
@@ -133,7 +135,7 @@ one bench at one corner.
      - KLU in the trim and start-up decks; trtol kept at 7 in the start-up and collapse decks and 40 ns steps at
        most in the regulate deck, each compared with tighter runs (design notes, Step control against run time).
      - .ci/run wall time
-     - open: 37 min 09 s on a clean clone of commit bbfe401 (116 min 49 s on commit e8ff39b, whose trimmed run
+     - open: 40 min 06 s on a clean clone of commit 009663a (116 min 49 s on commit e8ff39b, whose trimmed run
        at tt, 2.5 V, sample 5 locked up and held a core for 45 minutes); still over the 30 aimed at
    * - P6
      - The divider is in res_high_po, not the specification's res_xhigh_po.

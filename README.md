@@ -47,8 +47,8 @@ review's findings and where they stand are in doc/design_review.rst.
 ## Results
 
 Figures on the schematic netlists (the seven xschem leaves, spice/celhys.spice with estimated metal and wire
-loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit bbfe401 (2026-12-23,
-37 min 09 s for the whole of `.ci/run`). Every value of that run is in doc/corners.md, generated from its
+loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 009663a (2026-12-24,
+40 min 06 s for the whole of `.ci/run`). Every value of that run is in doc/corners.md, generated from its
 spec/values.csv by benches/record.py. The run ended SIGNOFF OPEN: every row that has a circuit is met at every
 corner and sample, and what failed (the six rows of the model, the trim logic's own benches and its flow) is in
 signoff/pending. The drawn comparator, divider and bias are judged on their extracted netlists in their own
@@ -56,33 +56,33 @@ configurations (below); the whole circuit does not use them yet.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8052 | 1.8037 | 1.8027 |
-| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7983-1.8083 | 1.7999-1.8074 | 1.7965-1.7966 |
-| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7930-1.8172 | 1.7934-1.8215 | 1.7947-1.8154 |
-| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 47.3 | 34.8 | 18.1 |
-| efficiency, 1 mA, 3.3 V | >= 75% | 90.5 | 90.3 | 91.2 |
-| quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.65 | - | - |
-| dip, 0.1 to 5 mA | <= 80 mV | 19.7 | 19.8 | 11.0 |
-| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.212% / 1.809 V | 0.011% / 1.825 V | 0.019% / 1.812 V |
-| boot_node_rating (BOOT) | <= 10.5 V | 9.73 | 9.83 | 9.56 |
+| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8016 | 1.8039 | 1.8023 |
+| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7994-1.8019 | 1.7998-1.8074 | 1.7971-1.7973 |
+| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7917-1.8157 | 1.7920-1.8162 | 1.7916-1.8113 |
+| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 21.2 | 29.2 | 18.1 |
+| efficiency, 1 mA, 3.3 V | >= 75% | 90.9 | 90.3 | 91.4 |
+| quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.69 | - | - |
+| dip, 0.1 to 5 mA | <= 80 mV | 20.0 | 19.9 | 12.8 |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.013% / 1.809 V | 0.009% / 1.811 V | 0.014% / 1.811 V |
+| boot_node_rating (BOOT) | <= 10.5 V | 9.72 | 9.83 | 9.56 |
 | trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | 1 / 5 | 0 / 5 | 1 / 5 |
-| packet_peak (project row) | 75-125 mA | 97-109 | 90-114 | 80-83 |
-| restart_after_collapse (project row) | 1.773-1.827 V | 1.8013 | 1.8032 | 1.8048 |
+| packet_peak (project row) | 75-125 mA | 92-101 | 104-106 | 75-83 |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8016 | 1.8032 | 1.8040 |
 
-The ripple at tt, 2.5 V (47.3 mV, one crossing in three carrying a second packet) has the least margin. The
-switching decks run at ngspice's default charge tolerance, at which a latch can change state inside one time step;
-their figures include such events (doc/design-notes.md, "Latches that change state inside one time step"; listed
-in signoff/pending).
+The start-up and collapse decks run at ngspice's default charge tolerance, at which a latch can change state inside
+one time step (doc/design-notes.md, "Latches that change state inside one time step"), and the start-up run at tt
+draws 1133 mA into the VIN pin for a few ns where the HS latch set with no request and a precharge turned the LS
+on against it; both are listed in signoff/pending.
 
 ## Drawn blocks
 
 | block | area | DRC | LVS | its row on the extracted netlist |
 |---|---|---|---|---|
-| comparator | 1049 um2 | 0 errors | match | delay at 10 mV overdrive: 352 / 416 / 177 ns at tt / ss_cold / ff_hot, limit 200 ns (pending) |
+| comparator | 688 um2 | 0 errors | match | delay at 10 mV overdrive, falling / rising: 134.6 / 164.6 ns at tt, 148.5 / 175.9 ns at ss_cold, 92.5 / 116.6 ns at ff_hot, limit 200 ns: met |
 | divider | 10948 um2 | 0 errors | match | FB ratio at code 16 within 0.1% of 2/3: met |
 | bias | 6262 um2 | 0 errors | match | current 50 us after a 10 us and a 1 ms VIN ramp, at least 20 nA: met |
 
-From `signoff run signoff/BLOCK.toml` in the same `.ci/run` on commit bbfe401 (the same figures as on commit e8ff39b). Pictures (`make layout`): doc/comparator-layout.png,
+From `signoff run signoff/BLOCK.toml` in the same `.ci/run` on commit 009663a. Pictures (`make layout`): doc/comparator-layout.png,
 doc/divider-layout.png, doc/bias-layout.png.
 
 ## Use

@@ -340,7 +340,8 @@ kit's res_high_po does make thermal noise in `.noise` (a single 188 kOhm unit: 5
 The comparator, the divider and the bias are drawn by layout/comparator.tcl, layout/divider.tcl and
 layout/bias.tcl (`make layout`), each with its own configuration (signoff/comparator.toml, divider.toml,
 bias.toml): zero DRC errors and an LVS match on all three; the divider's FB ratio at code 16 (0.011% against
-0.1%) and the bias's start-up current are met on the extracted netlists, the comparator's delay is not (below).
+0.1%) and the bias's start-up current are met on the extracted netlists, and so are the comparator's delays since its clamps
+(below).
 
 **bias: HVNTM spacing between NMOS guard rings.** Two NMOS rings sharing one bar left their HVNTM implants
 0.66 um apart (hvntm.2 wants 0.7). Fix: the NMOS rings stand 0.41 um apart with tap between them.
@@ -389,7 +390,8 @@ step runs the next 28, and the start-up runs, started 74 minutes in, took about 
 aimed at, and close to 120. On commit bbfe401 (the packet loop's repairs below), `.ci/run` on a clean clone took 37 min 09 s, with
 one other simulation on the machine for part of it: the 36 trimmed runs took 30 minutes and the start-up runs 8 to
 12 (22 to 40 before). The locked-up run no longer holds a core for 45 minutes; why the start-up runs became two to three
-times faster was not analysed.
+times faster was not analysed. On commit 009663a, with chgtol 1e-15 in the regulate, step and trimmed runs and the
+comparator's clamps, `.ci/run` on a clean clone took 40 min 06 s.
 
 **A packet loop that locked up after a precharge (trimmed, tt, VIN 2.5 V, mismatch sample 5).** The CI run on
 commit e8ff39b stopped this run at 45 minutes. Rerun with signoff's ngspice start-up file, at 269.13 us a
@@ -415,6 +417,25 @@ steps. We made three changes, so that a packet that goes wrong costs one packet 
 With the three changes the same deck regulates (1.81073 V, -10.3 mA, two precharges a crossing), and so does the
 ss_cold, 4.5 V, sample 5 run (1.80216 V, -36.6 mA), both by hand from signoff's run folders with the final cells.
 
+**A precharge that overlapped the HS (startup, tt).** The CI run on commit bbfe401 met every row, but its start-up
+runs printed a VIN-pin peak of 413 mA at tt and 815 mA at ff_hot against inductor peaks of 208 and 142 mA. At tt,
+154.948 us, in one time step hs_on fell and `pre` rose inside the same packet while the HS gate was still high,
+and the precharge request, which goes to the LS driver without the SW sensing that guards the LS request, turned
+the LS on against the HS. Two causes met: at start-up the bias is weak, so pdone comes later than the packet's OFF,
+and fq could then be set in the OFF phase and raise `pre` at once (with that changed, a `stale` that changed state
+inside one step still did it, 1144 mA). Fixes: fq is set only after pdone (pkd = pk AND pdone), so a packet whose
+OFF comes first is not judged; and in the power stage pre_i waits for st_x to fall, so a precharge starts only
+after the HS latch's reset pulse, whatever the sequencer asks. benches/blocks/powerstage_runt.sp raises `pre` as a
+300 ns hs_on pulse falls: 343 mA into the VIN pin without the interlock, 80 mA (the inductor's current) with it. It
+does not close the start-up case. The start-up deck at tt with both fixes (by hand, from that CI run's folder)
+still peaks at 1133 mA into the VIN pin, at 232.62 us: at 232.417 us, as a packet ended on zc and the LS turned
+off, the HS latch set with hs_on low, the HS stayed on for 200 ns with no request, and the next packet's
+precharge turned the LS on against it. The latch's hold (an NMOS to SW driven from VIN) has no drive once SW is
+high, and the interlock follows the request, not the latch. Not mended yet: the precharge (or the latch's hold)
+must see the HS itself, for example through a level-shifted copy of the latch's state; listed in signoff/pending.
+Whether the latch set from the SW edge or inside one time step (that deck keeps trtol 7 and the default charge
+tolerance) was not settled.
+
 **The precharge was longest at 4.5 V and ss_cold.** Its delay line discharges C_xp from VIN to a Schmitt
 trigger's threshold on a bias-derived current, so the precharge grows with VIN and with 1/I_bias, while the
 reverse current it leaves grows at VOUT/L. The trimmed runs at ss_cold, 4.5 V reached -74.3 and -67.6 mA on
@@ -431,9 +452,13 @@ eleven such events; with chgtol 1e-16 it has one, with reltol 1e-4 none, and mea
 and 1.8108 against 1.8072 V; ripple within 1.6 mV, efficiency within 0.05 point, il_min within 0.6 mA). chgtol
 1e-15 also clears them (one left) at 1.55 times the time points; trtol 7 with chgtol 1e-15 does not (16 events,
 peak current 140 mA). 50 fF on every latch node did not clear them either. The trim decks now run with trtol 1 and
-chgtol 1e-16, which they can afford. The switching decks keep the default tolerances, because CI cannot yet carry
-1.55 to 1.85 times their points within 120 minutes: their figures include such events, and the design has to
-survive any of them, which is what the three changes above are for. Listed in signoff/pending.
+chgtol 1e-16, and the regulate and step decks (and so the trimmed runs) with chgtol 1e-15. At tt the regulate
+runs then show (`signoff sim signoff/celhys.toml regulate --corner tt` on commit 34f040f with chgtol 1e-15) one precharge a crossing at every VIN and ripple of 21.2, 11.8 and 17.6 mV at 2.5, 3.3 and 4.5 V,
+against 47.3, 25.9 and 17.5 mV at the default (CI run on commit bbfe401), where flipped latches had added packets.
+The start-up and collapse decks keep trtol 7 and the default charge tolerance: without trtol 7 and with chgtol
+1e-15 the start-up run at tt had not finished after 30 minutes (7.6 minutes as it stands), so it was stopped
+and not taken. Their figures can still include such events, and the design has to survive any of them, which is
+what the changes above are for. Listed in signoff/pending.
 
 **Step control against run time.** The regulate deck at tt, 3.3 V, code 16, run by hand with seven other runs
 on the machine (ngspice 45, one thread each; commit 2fe8fd4's cells), against tighter settings:
