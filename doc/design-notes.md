@@ -433,8 +433,9 @@ off, the HS latch set with hs_on low, the HS stayed on for 200 ns with no reques
 precharge turned the LS on against it. The latch's hold (an NMOS to SW driven from VIN) has no drive once SW is
 high, and the interlock follows the request, not the latch. Not mended yet: the precharge (or the latch's hold)
 must see the HS itself, for example through a level-shifted copy of the latch's state; listed in signoff/pending.
-Whether the latch set from the SW edge or inside one time step (that deck keeps trtol 7 and the default charge
-tolerance) was not settled.
+The set came inside one 8 ns time step (232.409 to 232.417 us) in which the packet latch fell with the inductor
+current still at +6 mA, so before any zc, the LS turned off, SW went from 0 to 3.27 V and the HS latch set: a
+solver event of the kind below, in a deck that keeps trtol 7 and the default charge tolerance.
 
 **The precharge was longest at 4.5 V and ss_cold.** Its delay line discharges C_xp from VIN to a Schmitt
 trigger's threshold on a bias-derived current, so the precharge grows with VIN and with 1/I_bias, while the
