@@ -60,7 +60,6 @@ meas tran t_hs1 when v(hs_on)=thr rise=1
 meas tran t_hs2 when v(hs_on)=thr rise=2
 meas tran t_hs3 when v(hs_on)=thr rise=3
 meas tran t_hs4 when v(hs_on)=thr rise=4
-meas tran t_hs5 when v(hs_on)=thr rise=5
 meas tran t_pre1 when v(pre)=thr rise=1
 meas tran t_pre1f when v(pre)=thr fall=1
 meas tran t_pre2 when v(pre)=thr rise=2
