@@ -458,8 +458,11 @@ runs then show (`signoff sim signoff/celhys.toml regulate --corner tt` on commit
 against 47.3, 25.9 and 17.5 mV at the default (CI run on commit bbfe401), where flipped latches had added packets.
 The start-up and collapse decks keep trtol 7 and the default charge tolerance: without trtol 7 and with chgtol
 1e-15 the start-up run at tt had not finished after 30 minutes (7.6 minutes as it stands), so it was stopped
-and not taken. Their figures can still include such events, and the design has to survive any of them, which is
-what the changes above are for. Listed in signoff/pending.
+and not taken. chgtol 1e-15 makes the events rare, not absent: in the step run at ss_cold of the CI run on commit
+009663a, read again as a waveform, the packet latch set 14 ns before cmpd rose and `stale` cleared without pdone
+in the same 2.4 ns step, twice, so those two packets after an idle ran without a precharge (and the regulate run
+at tt, 2.5 V has one such packet at its start). Every deck's figures can therefore still include such events,
+and the design has to survive any of them, which is what the changes above are for. Listed in signoff/pending.
 
 **Step control against run time.** The regulate deck at tt, 3.3 V, code 16, run by hand with seven other runs
 on the machine (ngspice 45, one thread each; commit 2fe8fd4's cells), against tighter settings:
