@@ -29,6 +29,9 @@ def open_cell(netlist, cell="oneshot", device="XM7", net="g"):
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+    # DEVICE as DRAIN:SOURCE cuts every transistor between those nets with its gate on NET (an extracted cell
+    # names its devices X0, X1 and splits one schematic device into its units)
+    pair = set(device.split(":")) if ":" in device else None
     out, inside, cut = [], False, 0
     for line in joined:
         words = line.split()
@@ -48,8 +51,12 @@ def open_cell(netlist, cell="oneshot", device="XM7", net="g"):
             words[2] = net + "b"
             cut += 1
             line = " ".join(words)
+        elif pair and len(words) > 4 and words[0][0] in "xXmM" and words[2] == net and {words[1], words[3]} == pair:
+            words[2] = net + "b"
+            cut += 1
+            line = " ".join(words)
         out.append(line)
-    if cut != 1:
+    if cut == 0 or (cut > 1 and not pair):
         raise SystemExit(f"loop_gain: no {device} in the {cell} netlist")
     return "\n".join(out) + "\n"
 

@@ -273,11 +273,13 @@ def divider_guess(netlist_text, code, test, vout):
             continue
         name, model = words[0].lower(), next((w.lower() for w in words if w.lower().startswith("sky130_fd_pr__")), "")
         params = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-        if model in SHEET_OHMS:         # body sheet resistance only; the heads are small beside it
+        poly = re.fullmatch(r"(sky130_fd_pr__res_x?high_po)(?:_(\d)p(\d+))?", model)
+        if poly:                        # body sheet resistance only; the heads are small beside it
             a, b = words[1].lower(), words[2].lower()
-            ohms = SHEET_OHMS[model] * float(params["l"]) / float(params["w"]) / float(params.get("m", 1))
+            width = float(params["w"]) if "w" in params else float(f"{poly[2]}.{poly[3]}")
+            ohms = SHEET_OHMS[poly[1]] * float(params["l"]) / width / float(params.get("m", 1))
             branches.append((a, b, ohms))
-            heads.append((name, model, a, b))
+            heads.append((name, model, poly[1], a, b))
         elif model.startswith("sky130_fd_pr__nfet"):
             drain, gate, source = (word.lower() for word in words[1:4])
             if gate not in on:
@@ -314,10 +316,12 @@ def divider_guess(netlist_text, code, test, vout):
             guess[n] = v
         elif n not in fixed:
             guess[f"xdiv.{n}"] = v
-    for name, model, a, b in heads:     # inner nodes sit by the outer ends
-        if model == "sky130_fd_pr__res_xhigh_po":       # rend1 r0 t1, rbody t1 t2, rend2 t2 r1
+    for name, model, generic, a, b in heads:    # inner nodes sit by the outer ends
+        if model != generic:            # a fixed-width cell (as extracted) holds the generic one as x0
+            name += ".x0"
+        if "xhigh" in model:            # rend1 r0 t1, rbody t1 t2, rend2 t2 r1
             guess[f"xdiv.{name}.t1"], guess[f"xdiv.{name}.t2"] = volts[a], volts[b]
-        else:                                           # rhead r0 rb, rbody rb r1
+        else:                           # rhead r0 rb, rbody rb r1
             guess[f"xdiv.{name}.rb"] = volts[a]
     guess["vout_s"] = vout
     return guess

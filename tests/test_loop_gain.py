@@ -62,6 +62,19 @@ class OpenCell(unittest.TestCase):
         with self.assertRaises(SystemExit):
             loop_gain.open_cell(CELL.replace("XM7 nm g x x probe", "XM7 nm h x x probe"))
 
+    def test_units_by_drain_and_source(self):
+        # an extracted cell: M7 as two units, one with drain and source swapped, and a device on g elsewhere
+        units = CELL.replace("XM7 nm g x x probe", "X3 nm g x x probe\nX9 x g nm x probe\nX4 nm g y x probe")
+        text = loop_gain.open_cell(units, device="nm:x")
+        self.assertIn("X3 nm gb x x probe", text)
+        self.assertIn("X9 x gb nm x probe", text)
+        self.assertIn("X4 nm g y x probe", text)
+        with self.assertRaises(SystemExit):
+            loop_gain.open_cell(units, device="nm:z")
+        named = loop_gain.open_cell(units, device="X3")
+        self.assertIn("X3 nm gb x x probe", named)
+        self.assertIn("X9 x g nm x probe", named)
+
 
 class Margin(unittest.TestCase):
     def test_known_loops(self):

@@ -325,6 +325,19 @@ class DividerGuess(unittest.TestCase):
         self.assertAlmostEqual(guess["xdiv.xrtb.rb"], 1.35, places=6)
         self.assertNotIn("xdiv.xrtb.t1", guess)
 
+    def test_extracted_fixed_width_cells(self):
+        # as Magic writes them: the width in the model's name, no w; the kit's cell holds the generic one as x0
+        extracted = (DIVIDER.replace("sky130_fd_pr__res_xhigh_po w=1", "sky130_fd_pr__res_high_po_0p69")
+                     .replace("l=1 mult=1 m=1", "l=0.69"))
+        guess = trim.divider_guess(extracted, 0, 1, 1.8)
+        self.assertAlmostEqual(guess["fb"], 0.9, places=6)
+        self.assertAlmostEqual(guess["xdiv.xrtb.x0.rb"], 1.35, places=6)
+        self.assertAlmostEqual(guess["xdiv.xr0.x0.rb"], 0.0, places=6)
+        xhigh = trim.divider_guess(extracted.replace("res_high_po_0p69", "res_xhigh_po_0p69"), 0, 1, 1.8)
+        self.assertAlmostEqual(xhigh["xdiv.xrtb.x0.t1"], 1.35, places=6)
+        self.assertAlmostEqual(xhigh["xdiv.xrtb.x0.t2"], 1.8, places=6)
+        self.assertNotIn("xdiv.xrtb.rb", xhigh)
+
     def test_code_bit_shorts_its_segment(self):
         # code 1: the 2 kOhm switch parallels XR0 (1 kOhm left): FB = VOUT x 3/7; code 2 leaves it open
         self.assertAlmostEqual(trim.divider_guess(DIVIDER, 1, 0, 1.8)["fb"], 1.8 * 3 / 7, places=6)

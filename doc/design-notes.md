@@ -162,7 +162,7 @@ latch has settled.
 back to gmin stepping (about 3 s a point; some points failed true gmin stepping too): the latches of the
 sequencer and the power stage leave the DC solution ill-posed. Fix: the ideal code comes from a transient sweep on
 the same sample: FB at every code with VOUT at 1.800 V, and the falling trip at code 16 from a slow ramp of VOUT
-(0.5 mV/us), scaled to every code by the FB ratios. This departs from the plan's `.dc` sweep and is listed.
+(0.5 mV/us), scaled to every code by the FB ratios, in place of the plan's `.dc` sweep.
 
 **A false "false operating point".** The check that FB follows its ratio failed on one mismatch sample. Cause: the
 comparator's flip kicks FB by 2.3 mV for under 0.5 us. Fix: the ratio is checked only above the trip.
@@ -342,6 +342,26 @@ layout/bias.tcl (`make layout`), each with its own configuration (signoff/compar
 bias.toml): zero DRC errors and an LVS match on all three; the divider's FB ratio at code 16 (0.011% against
 0.1%) and the bias's start-up current are met on the extracted netlists, and so are the comparator's delays since its clamps
 (below).
+
+**The whole circuit on the extracted core.** signoff/celhys.toml gives the three drawn leaves their layouts, so
+every whole-circuit bench simulates the comparator, divider and bias as extracted (capacitance only) and the
+one-shot, ZCD, power stage and sequencer from their schematics; the estimated wire loads of spice/celhys.spice
+remain only on the nets between blocks, which are not drawn. Two benches named schematic devices and had to
+change. The trim bench's starting guess for the divider's poly nodes now reads the extracted cells
+(res_high_po_0p69, whose width is in the name and which hold the generic resistor as x0). The loop-gain bench cuts
+the bias loop at every unit of MN2, found by its drain and source (pb and nr), because the extracted cell names
+its devices X0, X1 and so on. At tt (`signoff sim` on the working tree that became the commit with these changes)
+the regulate figures moved little: mean VOUT 1.80666, 1.80161 and 1.8032 V at VIN 2.5, 3.3 and 4.5 V against
+1.80655, 1.80159 and 1.80433 V on the schematic core; ripple 21.1, 11.7 and 17.5 mV; the bias loop's margin 8.62
+dB against 8.62.
+
+**bias: the planted start-up slip and the drawn bias.** The planted fault wires MS1's drain to VIN. Planted in
+the schematic alone, the layout still injects (LVS fails, but every row passes), so the patch now makes the slip
+in the schematic and the layout alike, as a designer who drew the wrong schematic faithfully would. With the slip,
+the drawn bias still starts at tt (101 nA) and ff_hot, where the schematic with the slip stays at zero current
+(0.0009 nA at tt); what starts it was not traced. At ss_cold with the 10 us ramp the drawn bias with the slip stays
+at zero current (0.0008 nA), so bias_start and iref_at_ready still catch it there (`signoff sim ... bias_start` on
+a patched copy, by hand).
 
 **bias: HVNTM spacing between NMOS guard rings.** Two NMOS rings sharing one bar left their HVNTM implants
 0.66 um apart (hvntm.2 wants 0.7). Fix: the NMOS rings stand 0.41 um apart with tap between them.
