@@ -2,6 +2,7 @@
 
 file mkdir build/layout
 cd build/layout
+file delete -force bias.mag
 load bias
 select top cell
 edit

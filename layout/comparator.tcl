@@ -2,7 +2,7 @@
 
 file mkdir build/layout
 cd build/layout
-file delete {*}[glob -nocomplain *.mag]
+file delete -force comparator.mag
 load comparator -silent
 snap internal
 

@@ -4,6 +4,7 @@ set root [file normalize [file dirname [info script]]/..]
 set out $root/build/layout
 file mkdir $out
 cd $out
+file delete -force divider.mag
 
 proc um {value} { return [format %.3fum $value] }
 proc rect {layer x1 y1 x2 y2} {

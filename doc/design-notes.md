@@ -363,6 +363,12 @@ the drawn bias still starts at tt (101 nA) and ff_hot, where the schematic with 
 at zero current (0.0008 nA), so bias_start and iref_at_ready still catch it there (`signoff sim ... bias_start` on
 a patched copy, by hand).
 
+**Layout scripts that drew over an old cell.** A planted copy that changed only layout/bias.tcl extracted with VIN
+and nb shorted. Cause: bias.tcl loaded the bias cell that a previous run had saved and drew over it, so the old
+wire stayed beside the new one; comparator.tcl deleted every cell in build/layout, the other blocks' too. Fix:
+each script deletes its own top cell first and nothing else. Rebuilding the bias and the comparator over an
+existing build now gives the same extracted netlists as a clean one.
+
 **bias: HVNTM spacing between NMOS guard rings.** Two NMOS rings sharing one bar left their HVNTM implants
 0.66 um apart (hvntm.2 wants 0.7). Fix: the NMOS rings stand 0.41 um apart with tap between them.
 
