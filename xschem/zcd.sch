@@ -16,8 +16,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=enb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VIN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=M2 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {M2: en inverter} 260 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=M2 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {M2: en inverter; L=1 for low leakage at 85 C, VIN across it in idle} 260 45 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=GND}
@@ -45,8 +45,8 @@ T {R1: sets I0 = (VIN - Vsg)/R1 ~ 5 uA at 3.3 V} 1540 45 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l21 lab=pb}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l22 lab=rb}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l23 lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {M6: enable switch: no bias current while en is low} -60 285 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=M6 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {M6: enable switch: no bias current while en is low; L=1 for low leakage at 85 C} -60 285 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l24 lab=rb}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l25 lab=en}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l26 lab=GND}
@@ -121,13 +121,13 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l70 lab=o2}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l71 lab=en}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l72 lab=VIN}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l73 lab=VIN}
-C {sky130_fd_pr/res_high_po.sym} 320 720 0 0 {name=R4 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 720 0 0 {name=R4 W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
 T {R4: blanking RC, tau ~ R4*C1 ~ 100 ns} 260 765 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 320 690 0 1 {name=l74 lab=enbuf}
 C {devices/lab_pin.sym} 320 750 0 1 {name=l75 lab=dl}
 C {devices/lab_pin.sym} 300 720 0 0 {name=l76 lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 720 0 0 {name=C1 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {C1: blanking RC capacitor} 580 765 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 720 0 0 {name=C1 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {C1: blanking RC capacitor, kept small: each packet charges it to VIN} 580 765 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 640 690 0 1 {name=l77 lab=dl}
 C {devices/lab_pin.sym} 640 750 0 1 {name=l78 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 720 0 0 {name=M17 L=1 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
