@@ -1,4 +1,4 @@
-* comparator_noise: input noise of the comparator with the divider, referred to VOUT at the falling trip
+* comparator_noise: input noise of the comparator with the divider, referred to VOUT, with FB at VREF
 .include build/models_tt.spice
 .include build/cells/bias.spice
 .include build/cells/comparator.spice

@@ -103,6 +103,15 @@ from the CI run. The leaf (`ngspice -b benches/blocks/oneshot.sp`): local bias s
 **zcd: late decision.** The first cut's internal pole added 100 ns of delay. Fix: L=0.5 in the gain stage; 44 ns,
 -5.7 mV threshold, 67 ns of blanking after LS turn-on, 12 uA while enabled at tt.
 
+**zcd: enabled current and idle leakage at the crossings.** At ff, 4.5 V, 85 C with res and cap high the ZCD drew
+20.5 uA while enabled and 1.01 nA in idle (limits 20 uA and 1 nA). The blanking capacitor C1 (22 x 22 um) is
+charged to VIN in every packet, and the enable inverter M2 and the bias switch M6, at minimum length with VIN
+across them in idle, leaked 0.33 nA each at 85 C. Fix: C1 16 x 16 um with R4 at 205 um (same RC), M2 and M6 at
+L 1. The leaf bench at tt (commit 889b6f7) gives 11.5 uA enabled (12.3 before), 66 ns of blanking and the same
+threshold and delay; at that crossing 19.3 uA and 0.35 nA; the macro's quiescent current at tt stays 2.694 uA. At
+ff_hot the enabled current is still 21.9 uA, because the bias follows (VIN - Vsg)/R1; a longer R1 meets it only by
+giving up 15% at tt.
+
 **powerstage: model bins and dead time.** The kit's 5 V models are binned to W <= 1000 per finger group, so the
 switches are W=1000 nf=100 with mult=4 (R_on 0.6 Ohm at tt, 3.3 V). Dead time by sensing the other gate through
 RC delays (res_high_po and MIM), 9 ns at tt; the anti-ring switch is a 1.2 kOhm PMOS; `swh` tells the one-shot
@@ -319,21 +328,24 @@ the one-shot's VREF comparator and the ZCD are open-loop amplifiers.
 
 The trim decides with VOUT held within about one code (4.5 mV at VOUT) of the falling trip, through a divider of
 about 1.9 MOhm, and the transient runs are noiseless, so trim_error reads optimistic. An estimate from `.noise`
-(benches/blocks/comparator_noise.sp: the bias, the comparator and the divider at code 0 with TEST low, VOUT set to
-the trip, the noise of the first stage's differential output referred to VOUT, KLU off) gives:
+(benches/blocks/comparator_noise.sp: the bias, the comparator and the divider at code 0 with TEST low, VOUT set so
+that FB equals VREF, the noise of the first stage's differential output referred to VOUT, KLU off) gives, on
+commit 8ef51ac (by hand, one corner at a time):
 
-| corner | density at 100 kHz | integrated to 1 MHz | integrated to 10 MHz |
-|---|---|---|---|
-| tt, 3.3 V, 27 C | 0.22 uV/rtHz | 0.23 mV rms (0.05 code) | 1.34 mV rms (0.30 code) |
-| ss, 2.5 V, -20 C, res and cap high | | 0.22 mV rms (0.05 code) | 1.66 mV rms (0.37 code) |
-| ff, 4.5 V, 85 C, res and cap low | | 0.22 mV rms (0.05 code) | 0.97 mV rms (0.21 code) |
+| corner | density at 100 kHz | to 1 MHz | to 3 MHz | to 10 MHz |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.217 uV/rtHz | 0.221 mV rms (0.049 code) | 0.389 mV (0.086 code) | 1.296 mV (0.288 code) |
+| ss, 2.5 V, -20 C, res and cap high | 0.210 uV/rtHz | 0.219 mV (0.049 code) | 0.415 mV (0.092 code) | 1.612 mV (0.358 code) |
+| ff, 4.5 V, 85 C, res and cap low | 0.218 uV/rtHz | 0.217 mV (0.048 code) | 0.345 mV (0.077 code) | 0.938 mV (0.208 code) |
 
-The comparator's delay (130 ns at tt) puts its noise bandwidth near 1 MHz, so about 0.05 code rms is the
-estimate; the 10 MHz column is an upper bound, inflated where the first stage's gain falls. Code 0 with TEST low
-keeps every divider switch off, because a fully-on nfet_g5v0d10v5 gives negative thermal noise in `.noise`. The
-kit's res_high_po does make thermal noise in `.noise` (a single 188 kOhm unit: 56.0 nV/rtHz against 55.9 from
-4kTR). This is an estimate from `.noise`, not a transient result. The table is from the comparator before its clamps and ninth tail unit
-(see Layout); its delay at tt is now 74 ns, which widens the noise bandwidth, and the estimate was not rerun.
+The comparator's delay (75-95 ns on the schematic since its clamps) puts its noise bandwidth near 3 MHz, so about
+0.09 code rms is the estimate; the 10 MHz column is an upper bound, inflated where the first stage's gain falls.
+The clamps left the input-referred noise as it was (0.23 and 1.34 mV to 1 and 10 MHz at tt before them). At
+ss_cold and ff_hot the operating point landed in a latched state rather than at balance; forcing the balanced
+point gave the same figures within 2%. Code 0 with TEST low keeps every divider switch off, because a fully-on
+nfet_g5v0d10v5 gives negative thermal noise in `.noise`. The kit's res_high_po does make thermal noise in `.noise`
+(a single 188 kOhm unit: 56.0 nV/rtHz against 55.9 from 4kTR). This is an estimate from `.noise`, not a transient
+result.
 
 ## Layout
 
@@ -398,9 +410,22 @@ catches it.
 
 ## Open
 
-**Crossings.** The leaf benches miss some of their own limits at the crossings of doc/crossings.md (comparator
-hysteresis and current, divider current, one-shot on-time against R1 x C1, idle currents at 85 C); listed in
-signoff/pending.
+**Crossings.** Each leaf's own bench at the five crossings of doc/crossings.md (`make crossings` on commit
+889b6f7) misses these of its own limits:
+
+| block | miss | crossing | reason |
+|---|---|---|---|
+| comparator | hysteresis 2.79 mV, 6.44 and 7.14 mV (window 3-6) | ff_cold; ss_hot, ff_rc_high | the weak-inversion cross-coupled loads scale with kT/q, a factor of 2.56 over -20 to 85 C against a 2:1 window; a current-ratio hysteresis would be a redesign |
+| comparator | supply 1.05-1.55 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of the bias current, which spans 70-213 nA over the corners; about five units would meet it and nearly double the delay at ss_cold |
+| divider | 1.205 uA (limit 1.03) | ss_rc_low | res_high_po 18% low; 44.8 um units would meet it at 0.85 uA at tt and a redrawn divider |
+| one-shot | on-time -29% to +32%, first peak 217 mA | the R and C crossings | on-time is R1 x C1 by design |
+| one-shot | on-time -26% at 4.5 V | ff_cold | K falls from 1.115 to 0.818 uV s between 2.5 and 4.5 V; not traced |
+| one-shot | idle 1.03-2.39 nA (limit 1) | 85 C | minimum-length switches with VIN across them; L 1 on M2, M4, M36 gives 1.70 nA, not yet enough |
+| power stage | idle 156 and 59 nA (limit 20) | ff at 85 C | off current of the 4000 um HS switch, whose width the 1 Ohm on-resistance sets |
+| sequencer | packet starts missed by the bench | ff_cold, ff_rc_high | the bench's fixed swh window and its stand-in ton, which falls with hs_on, not the circuit |
+
+The ZCD met its bench at every crossing once its enable switches were lengthened (above). All these stay listed
+in signoff/pending.
 
 **The divider in res_xhigh_po.** See the divider notes above; listed in signoff/pending.
 
