@@ -162,4 +162,5 @@ one bench at one corner.
      - margin
      - Estimate from ``.noise`` of the comparator with the divider at the trip.
      - benches/blocks/comparator_noise.sp (design notes)
-     - estimate in the design notes: about 0.05 code rms integrated to 1 MHz at every corner
+     - estimate in the design notes (rerun on commit 8ef51ac, after the comparator's clamps): 0.08-0.09 code rms
+       integrated to 3 MHz, the comparator's noise bandwidth, at every corner
