@@ -143,7 +143,9 @@ one bench at one corner.
      - Three attempts at res_xhigh_po in the whole circuit; the divider stays res_high_po, built from 122 equal
        units.
      - benches/blocks/divider_resistors.sp; signoff/pending
-     - open (tool): three attempts recorded in signoff/pending; none run at every corner and sample, so the divider stays res_high_po
+     - open (tool): three attempts recorded in signoff/pending; the third (W 1.41 L 12.54 units with antenna
+       diodes) held at seven of the nine regulate points and lost its solution at ss_cold and ff_hot, 4.5 V, so
+       the divider stays res_high_po
    * - P7
      - The device ratings were checked only in the regulate bench.
      - serious

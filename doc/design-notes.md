@@ -70,9 +70,15 @@ false solution at codes 24 to 27 (FB/VOUT 0.17 with TEST low), and the longer un
 85 V across a unit, give the true point at all 64 code and TEST settings. In the whole circuit (copies of the
 regulate deck run by hand, bounded at 100,000 points), the short units with the diodes regulated at ff_hot 4.5 V
 (1.80097 V, 16.65 mV, 90.60%, FB at most 1.2113 V, 1119 s) and at ss_cold 2.5 V (1.81485 V, 46.90 mV, 90.49%,
-FB at most 1.2310 V, 689 s), against 2 to 4 minutes a run in res_high_po. The other points, collapse, step and
-trim were not run on any attempt, and the longer units and a `.nodeset` from the divider's own ratios were not run
-in the whole circuit. The divider therefore stays in res_high_po, and the item is open in signoff/pending.
+FB at most 1.2310 V, 689 s), against 2 to 4 minutes a run in res_high_po. The short units with a `.nodeset` of
+every divider node from its ratios held at tt 4.5 V (1.80402 V, 17.40 mV, 462 s against 224 s). The longer units
+with the diodes were run at all nine corner and VIN points of the regulate deck (commit 8ef51ac, with signoff's
+ngspice start-up file). They held at seven, and at ss_cold and ff_hot, 4.5 V, one unit of the fixed bottom leg
+jumped to 54 V within one 11 ps step in the middle of an on-time and ran onto the fold, FB went to the diode's
+clamp (-1.0 V), the comparator kept firing and VOUT rose to 1.85 and 1.95 V before the run stopped. The diodes
+guard only FB and the tap, and the leaf's true `.op` at every code does not carry over to the Newton steps of a
+transient. Which points hold also changed with ngspice's start-up settings. Collapse, step, trim and start-up were
+not run in res_xhigh_po. The divider therefore stays in res_high_po, and the item is open in signoff/pending.
 
 **comparator: too slow.** The first cut took 415 ns at 10 mV overdrive. Cause: the tail of one unit current left
 the output nodes slewing. Fix: tail of 8 units; 130 ns at tt, 209 ns at ss_cold (now nine units and clamps, see Layout).
