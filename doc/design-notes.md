@@ -488,11 +488,22 @@ does not close the start-up case. The start-up deck at tt with both fixes (by ha
 still peaks at 1133 mA into the VIN pin, at 232.62 us: at 232.417 us, as a packet ended on zc and the LS turned
 off, the HS latch set with hs_on low, the HS stayed on for 200 ns with no request, and the next packet's
 precharge turned the LS on against it. The latch's hold (an NMOS to SW driven from VIN) has no drive once SW is
-high, and the interlock follows the request, not the latch. Not mended yet: the precharge (or the latch's hold)
-must see the HS itself, for example through a level-shifted copy of the latch's state; listed in signoff/pending.
-The set came inside one 8 ns time step (232.409 to 232.417 us) in which the packet latch fell with the inductor
-current still at +6 mA, so before any zc, the LS turned off, SW went from 0 to 3.27 V and the HS latch set: a
-solver event of the kind below, in a deck that keeps trtol 7 and the default charge tolerance.
+high, and the interlock follows the request, not the latch. The set came inside one 8 ns time step (232.409 to
+232.417 us) in which the packet latch fell with the inductor current still at +6 mA, so before any zc, the LS
+turned off, SW went from 0 to 3.27 V and the HS latch set: a solver event of the kind below, in a deck that keeps
+trtol 7 and the default charge tolerance. Fix: the power stage reads the HS gate itself. A skewed inverter on the
+gate (Mgsp/Mgsn, tripping about 1 V above SW) drives a PMOS from BOOT (Mhk, W 0.42 L 4, 4-13 uA while the gate is
+high and nothing otherwise) into an NMOS mirror of gain 19 against a 1.5-7 uA pull-up, so `hon` is high whenever
+the HS gate is, from BOOT-SW of 1.0-1.45 V up. A gain of 2 with a stronger pull-up lost `hon` as BOOT-SW sagged.
+`hon` holds the HS latch's reset for as long as the HS is on with hs_on low, and holds off the precharge (pre_i =
+pre AND NOT st_x AND NOT hon). A latch set by anything but a request is then cleared within a few ns, and no
+precharge overlaps it, whatever the time step. The LS request keeps its SW sensing, which already sees the HS,
+because `hon` falls about 30 ns after the HS gate, three times the dead time. benches/blocks/powerstage_runt.sp
+now forces the fault at 3.3 V: with the latch set for 5 ns as a precharge follows, 1172 mA passed through both
+switches before and 0.002 mA now; with the HS gate held up for 200 ns across a precharge, 1238 mA before and
+1.9 mA now. The start-up run at tt draws 184.4 mA into the VIN pin against an inductor peak of 183.6 mA (235.0
+against 224.5 mA at ss_cold, 142.7 against 142.1 at ff_hot; `signoff sim` on the power stage of commit 936deda).
+The sense costs about 0.05 point of efficiency at 3.3 V; the quiescent current at tt stays 2.694 uA.
 
 **The precharge was longest at 4.5 V and ss_cold.** Its delay line discharges C_xp from VIN to a Schmitt
 trigger's threshold on a bias-derived current, so the precharge grows with VIN and with 1/I_bias, while the
@@ -519,7 +530,14 @@ and not taken. chgtol 1e-15 makes the events rare, not absent: in the step run a
 009663a, read again as a waveform, the packet latch set 14 ns before cmpd rose and `stale` cleared without pdone
 in the same 2.4 ns step, twice, so those two packets after an idle ran without a precharge (and the regulate run
 at tt, 2.5 V has one such packet at its start). Every deck's figures can therefore still include such events,
-and the design has to survive any of them, which is what the changes above are for. Listed in signoff/pending.
+and the design has to survive any of them, which is what the changes above are for. With the power stage's `hon`
+sense, the start-up deck at tt with trtol 7 and chgtol 1e-15 finished in 16 min 40 s against 12 min 30 s, with a
+settling error of 0.027% against 0.009%, a peak of 1.8165 against 1.8152 V, il_min -11.4 against -9.8 mA and BOOT
+7.31 against 7.25 V (by hand, power stage of commit 936deda). The collapse deck at tt (`signoff sim` on commit
+8a5960b, before that sense) took 646 against 382 s, ending at 1.80135 against 1.80124 V with il_min -11.0 against
+-10.7 mA. The two decks keep the default
+charge tolerance, because the tighter runs moved no figure by more than the trtol scatter above and cost a third
+to two thirds more time. Listed in signoff/pending.
 
 **Step control against run time.** The regulate deck at tt, 3.3 V, code 16, run by hand with seven other runs
 on the machine (ngspice 45, one thread each; commit 2fe8fd4's cells), against tighter settings:
