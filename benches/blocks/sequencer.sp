@@ -1,6 +1,4 @@
 sequencer leaf bench: the packet sequence from stimuli (tt)
-* Stimuli stand in for the comparator (cmp), the one-shot (ton) and the ZCD (zc): each a VIN-level pulse
-* through 1 kOhm with 5 ns edges. The real bias leaf supplies nb, pb and ready.
 .include build/models_tt.spice
 .include build/cells/bias.spice
 .include build/cells/sequencer.spice
@@ -12,22 +10,55 @@ xb VIN 0 nb pb ready bias
 * cmp high from 40 us to 46 us (back-to-back packets), low, high again at 50 us (after an idle)
 vcmp cmps 0 pwl(0 0 40u 0 40.005u {vdd} 46u {vdd} 46.005u 0 50u 0 50.005u {vdd} 52u {vdd} 52.005u 0)
 rcmp cmps cmp 1k
-* ton: a stand-in one-shot: rises 667 ns after hs_on rises, falls when hs_on falls (built of a delayed copy)
-rhs hs_on hsrc 962k
-chs hsrc 0 1p
-bhd hsrc 0 i = v(hs_on) < {vdd}/2 ? v(hsrc)/100 : 0
-bton tons 0 v = (v(hs_on) > {vdd}/2 && v(hsrc) > {vdd}/2) ? {vdd} : 0
+* smooth threshold at VIN/2, so the solver never meets a step in a stand-in
+.func hi(x) {0.5*(1 + tanh((x - vdd/2)/0.05))}
+
+* swh: SW-high sense, follows hs_on
+* The second hs_on pulse is counted and its HS never conducts (swh stays low), so the packet after it must
+* precharge. A fixed time window missed that packet at the fast corners.
+bsn1 seen1 0 i = hi(v(hs_on))*(v(seen1) - {vdd})/100
+csn1 seen1 0 1p
+rsn1 seen1 0 1g
+bend1 end1 0 i = hi(v(seen1))*(1 - hi(v(hs_on)))*(v(end1) - {vdd})/100
+cend1 end1 0 1p
+rend1 end1 0 1g
+bsn2 seen2 0 i = hi(v(end1))*hi(v(hs_on))*(v(seen2) - {vdd})/100
+csn2 seen2 0 1p
+rsn2 seen2 0 1g
+bend2 end2 0 i = hi(v(seen2))*(1 - hi(v(hs_on)))*(v(end2) - {vdd})/100
+cend2 end2 0 1p
+rend2 end2 0 1g
+bswh swhs 0 v = {vdd}*hi(v(hs_on))*(1 - hi(v(end1))*(1 - hi(v(end2))))
+rswh swhs swh 1k
+cswh swh 0 1p
+
+* ton: one-shot stand-in, en = os_en and go = swh as at the top level
+* The ramp trips about 0.6 us after swh rises, the clamp 2 us after os_en rises (the real clamp takes 3.5 us,
+* too long for three packets while cmp is high). Either sets the trip latch, which holds ton until os_en falls
+* as the one-shot holds its trip through the blanking. The OFF latch needs that held set: with ton falling
+* together with hs_on it flipped and fell back within one step at ff_rc_high.
+rrmp swh ramp 962k
+crmp ramp 0 1p
+brmp ramp 0 i = (1 - hi(v(swh)))*v(ramp)/100
+rclamp os_en clamp 2.886meg
+cclamp clamp 0 1p
+bclamp clamp 0 i = (1 - hi(v(os_en)))*v(clamp)/100
+btrip trip 0 i = (1 - hi(v(os_en)))*v(trip)/100
++ + hi(v(os_en))*(1 - (1 - hi(v(ramp)))*(1 - hi(v(clamp)))*(1 - hi(v(trip))))*(v(trip) - {vdd})/100
+ctrip trip 0 1p
+rtrip trip 0 1g
+bton tons 0 v = {vdd}*hi(v(os_en))*hi(v(trip))
 rton tons ton 1k
-* zc: a stand-in ZCD: rises 550 ns after zcd_en rises
+cton ton 0 1p
+
+* zc: ZCD stand-in, rises about 0.5 us after zcd_en rises
 rzd zcd_en zcrc 794k
 czd zcrc 0 1p
-bzd zcrc 0 i = v(zcd_en) < {vdd}/2 ? v(zcrc)/100 : 0
-bzc zcs 0 v = (v(zcd_en) > {vdd}/2 && v(zcrc) > {vdd}/2) ? {vdd} : 0
+bzd zcrc 0 i = (1 - hi(v(zcd_en)))*v(zcrc)/100
+bzc zcs 0 v = {vdd}*hi(v(zcd_en))*hi(v(zcrc))
 rzc zcs zc 1k
-* swh: a stand-in SW-high sense that follows hs_on, but for the second packet (41.4-42.5 us), whose HS never
-* conducts: the packet after it must precharge
-bswh swhs 0 v = (v(hs_on) > {vdd}/2 && (time < 41.4u || time > 42.5u)) ? {vdd} : 0
-rswh swhs swh 1k
+czc zc 0 1p
+
 vtest TEST 0 0
 vt0 TRIM0 0 0
 vt1 TRIM1 0 0
@@ -42,9 +73,12 @@ xs VIN 0 VOUT nb pb ready cmp ton zc swh tap vref TEST TRIM0 TRIM1 TRIM2 TRIM3 T
 + t0 t1 t2 t3 t4 tst CMP sequencer
 * Gear integration, as in the closed-loop decks: with the trapezoidal rule the latch nodes ring from point to point
 .option method=gear
+* Between back-to-back packets os_en is low for only about 2.4 ns (tt), and the one-shot stand-in must see it.
+* At the default tolerances the solver steps over that pulse and flips idle latches inside one step.
+.option trtol=1 chgtol=1e-16 reltol=1e-4
 .control
 set num_threads=1
-save VIN nb pb ready cmp ton zc swh hs_on ls_on pre ar_on os_en zcd_en t4 t0 tst CMP xs.stale xs.pk xs.armed
+save VIN nb pb ready cmp ton zc swh trip clamp end1 end2 hs_on ls_on pre ar_on os_en zcd_en t4 t0 tst CMP xs.stale xs.pk xs.armed
 tran 2n 56u 0 5n
 meas tran rdymax max v(ready)
 meas tran nbmax max v(nb)
