@@ -127,6 +127,18 @@ charge in idle.
 
 ## Whole circuit
 
+**sequencer: a leaf bench that missed its own packets.** At ff, -20 C and at ff, 85 C with res and cap high the
+sequencer's bench failed while the circuit was fine. Its stand-in `ton` fell with hs_on, so the OFF latch set and
+fell back within one step, and the packet whose HS never conducts was picked by a fixed time window that the
+packets had moved out of. Fix: the stand-in one-shot now follows the real one's ports, a ramp from swh and a clamp
+from os_en either of which holds `ton` until os_en falls, and a counter in the stimulus withholds swh from exactly
+the second hs_on pulse. Between back-to-back packets os_en is low for only about 2.4 ns at tt, which the solver
+stepped over at the default tolerances, and idle latches still flipped, so the deck runs at trtol 1, chgtol 1e-16
+and reltol 1e-4 with smooth stand-in thresholds (80-100 s a run, 20-25 s before). It passes at tt and at all five
+crossings (by hand, one deck at a time, on commit 1904d59). The same 2.4 ns is all the one-shot has to reset
+between back-to-back packets, and its bench's reset_ns is 1.7-2.2 ns at the crossings: a small margin that only
+the whole-circuit runs cover.
+
 **ngspice is blind to case.** Nets named P and pb, cmp and CMP were shorted together. Fix: no two nets differ
 only by case (pk/pkb in the sequencer; the comparator's VIN-level output is cmpd, CMP the 1.8 V pin).
 
