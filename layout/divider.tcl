@@ -19,8 +19,11 @@ proc place {cell x y} {
 # generators
 cellname rename (UNNAMED) divider
 box values 0 0 0 0
+# unit length: 47 um keeps the string under 1.03 uA at ss, res low, -20 C
+set length 47.0
+set end [expr {$length / 2}]
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
-    w 0.69 l 38.32 nx 126 guard 1 full_metal 1 viagl 100 viagr 100]
+    w 0.69 l $length nx 126 guard 1 full_metal 1 viagl 100 viagr 100]
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
     w 5 l 0.5 nf 1 guard 1 full_metal 1 topc 0 botc 1 viagl 100]
 load divider
@@ -93,7 +96,7 @@ set switches {MSO tst n6 n5  MS0 t0 n5 n4  MS1 t1 n4 n3  MS2 t2 n3 n2  MS3 t3 n2
 set switch_x0 80.0
 set switch_y 10.0
 set riser_x 76.0
-set pin_y -28.0
+set pin_y [expr {-$end - 8.84}]
 
 # Extra track points: switch terminals, switch guard rings, and the n4 riser between the channels.
 set extra(top) {}
@@ -132,23 +135,25 @@ foreach {net points} $track(top) {
 }
 
 # pads joined to their neighbours
+set pad_lo [expr {$end + 0.44}]
+set pad_hi [expr {$end + 1.54}]
 for {set i 0} {$i < $slots - 1} {incr i} {
     set j [expr {$i + 1}]
     set x1 [expr {[stripe $i] - 0.295}]
     set x2 [expr {[stripe $j] + 0.295}]
-    if {$top($i) eq $top($j)} { rect metal1 $x1 19.6 $x2 20.7 }
-    if {$bottom($i) eq $bottom($j)} { rect metal1 $x1 -20.7 $x2 -19.6 }
+    if {$top($i) eq $top($j)} { rect metal1 $x1 $pad_lo $x2 $pad_hi }
+    if {$bottom($i) eq $bottom($j)} { rect metal1 $x1 -$pad_hi $x2 -$pad_lo }
 }
 
 # dummies onto the guard ring's metal
-foreach y {{19.6 20.7} {-20.7 -19.6}} {
+foreach y [list [list $pad_lo $pad_hi] [list -$pad_hi -$pad_lo]] {
     rect metal1 [expr {-[lindex $ring_m1 1]}] [lindex $y 0] [expr {[stripe 1] + 0.295}] [lindex $y 1]
     rect metal1 [expr {[stripe 124] - 0.295}] [lindex $y 0] [lindex $ring_m1 1] [lindex $y 1]
 }
 
 # tracks, with an m1 stub and via from each group of array pads
-set y_track(top) 23.0
-set y_track(bottom) -23.0
+set y_track(top) [expr {$end + 3.84}]
+set y_track(bottom) [expr {-$end - 3.84}]
 set step(top) 0.7
 set step(bottom) -0.7
 set pin_x -76.0
@@ -163,9 +168,9 @@ foreach side {top bottom} {
             rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
             if {$x < [lindex $ring_m1 0]} {
                 if {$side eq "top"} {
-                    rect metal1 [expr {$x - 0.16}] 20.5 [expr {$x + 0.16}] [expr {$y + 0.16}]
+                    rect metal1 [expr {$x - 0.16}] [expr {$end + 1.34}] [expr {$x + 0.16}] [expr {$y + 0.16}]
                 } else {
-                    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] -20.5
+                    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {-$end - 1.34}]
                 }
             }
         }

@@ -63,6 +63,17 @@ The code-16 bottom leg is 67 units against 33.5 above, so FB/VOUT is 0.666747 at
 (`ngspice -b benches/blocks/divider.sp`). The tap is now 11.94% of the top leg, so the VOUT detector trips near
 1.65, 1.70 and 1.76 V at codes 0, 16 and 31 (computed from the ratios).
 
+**divider: string current at ss, res low, -20 C.** The leaf bench drew 1.205 uA at VOUT 1.85 V at ss with res and
+cap low and -20 C (limit 1.03 uA, `make crossings` on commit 889b6f7), because res_high_po runs 18% below typical there. Fix: the same 122 units at
+L 47 (22.66 kOhm at tt), so every ratio stays a ratio of whole units. L 44.8 was not enough (1.035 uA), because
+the contact resistance at each end of a unit does not grow with its length. At that crossing the bench now gives
+0.988 uA, and 0.680 to 0.816 uA at the other four crossings of the corner-crossing table; at tt 0.812 uA, FB/VOUT
+0.0099% from 2/3, range -3.55% to +4.15%, TEST offset +0.367% and worst DNL 0.24 LSB. The drawn row is 8.7 um
+taller (12,489 um2); `signoff run signoff/divider.toml` gives zero DRC errors, an LVS match and an FB-ratio error
+of at most 0.0099% (ff_hot). In the whole circuit at tt (`signoff sim signoff/celhys.toml regulate --corner tt`)
+mean VOUT is 1.80669, 1.80164 and 1.80353 V at VIN 2.5, 3.3 and 4.5 V (1.80666, 1.80161 and 1.8032 V before), ripple
+21.1, 11.7 and 17.5 mV, efficiency 91.1, 90.8 and 87.3%. The quiescent current at tt fell from 2.694 to 2.515 uA.
+
 **divider: res_xhigh_po, three attempts.** benches/blocks/divider_resistors.sp sets the cell beside two twins in
 res_xhigh_po of the same 122 units (W 0.69 L 5.9, and W 1.41 L 12.54), with the kit's antenna diodes on FB and the
 tap. The twins read 146 to 172 ppm above the cell at every code; with the short units a plain `.op` lands on a
@@ -421,7 +432,7 @@ fall 134.6 / 148.5 / 92.5 ns, rise 164.6 / 175.9 / 116.6 ns at tt / ss_cold / ff
 85 C, 2.5 V), and the kit's corner files move the native device's threshold by only about 20 mV, so its spread
 is probably under-represented.
 
-**divider: one unit for every segment.** 122 res_high_po units of W 0.69 L 38.32 in one row (126 stripes with
+**divider: one unit for every segment.** 122 res_high_po units of W 0.69 L 47 in one row (126 stripes with
 two dummies at each end), every segment in mirrored halves about the centre, the binary bits nearest it. A slip
 in the script's segment list is the planted layout fault (tests/faults/divider_unit_wrong_segment.patch): LVS
 catches it.
@@ -435,15 +446,14 @@ catches it.
 |---|---|---|---|
 | comparator | hysteresis 2.79 mV, 6.44 and 7.14 mV (window 3-6) | ff_cold; ss_hot, ff_rc_high | the weak-inversion cross-coupled loads scale with kT/q, a factor of 2.56 over -20 to 85 C against a 2:1 window; a current-ratio hysteresis would be a redesign |
 | comparator | supply 1.05-1.55 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of the bias current, which spans 70-213 nA over the corners; about five units would meet it and nearly double the delay at ss_cold |
-| divider | 1.205 uA (limit 1.03) | ss_rc_low | res_high_po 18% low; 44.8 um units would meet it at 0.85 uA at tt and a redrawn divider |
 | one-shot | on-time -29% to +32%, first peak 217 mA | the R and C crossings | on-time is R1 x C1 by design |
 | one-shot | on-time -26% at 4.5 V | ff_cold | K falls from 1.115 to 0.818 uV s between 2.5 and 4.5 V; not traced |
 | one-shot | idle 1.03-2.39 nA (limit 1) | 85 C | minimum-length switches with VIN across them; L 1 on M2, M4, M36 gives 1.70 nA, not yet enough |
 | power stage | idle 156 and 59 nA (limit 20) | ff at 85 C | off current of the 4000 um HS switch, whose width the 1 Ohm on-resistance sets |
 | sequencer | packet starts missed by the bench | ff_cold, ff_rc_high | the bench's fixed swh window and its stand-in ton, which falls with hs_on, not the circuit |
 
-The ZCD met its bench at every crossing once its enable switches were lengthened (above). All these stay listed
-in signoff/pending.
+The ZCD met its bench at every crossing once its enable switches were lengthened, and the divider once its
+units were lengthened (above). All these stay listed in signoff/pending.
 
 **The divider in res_xhigh_po.** See the divider notes above; listed in signoff/pending.
 
