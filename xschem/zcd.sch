@@ -34,14 +34,14 @@ C {devices/lab_pin.sym} 980 -30 0 1 {name=l13 lab=enbuf}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=enb}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=GND}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=GND}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 0 0 0 {name=M5 L=2 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {M5: bias diode; L=2 for mirror accuracy, small gate C settles in ns} 1220 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 0 0 0 {name=M5 L=2 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {M5: bias diode, one mirror's size, so the bias branch carries one load current; L=2 for mirror accuracy} 1220 45 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l17 lab=pb}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=pb}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l19 lab=VIN}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VIN}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R1 W=0.35 L=485 model=res_high_po spiceprefix=X mult=1}
-T {R1: sets I0 = (VIN - Vsg)/R1 ~ 5 uA at 3.3 V} 1540 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R1 W=0.35 L=900 model=res_high_po spiceprefix=X mult=1}
+T {R1: sets I0 = (VIN - Vsg)/R1 ~ 2.1 uA at 3.3 V} 1540 45 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l21 lab=pb}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l22 lab=rb}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l23 lab=GND}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 300 240 0 0 {name=l29 lab=en}
 C {devices/lab_pin.sym} 340 210 0 1 {name=l30 lab=VIN}
 C {devices/lab_pin.sym} 340 240 0 1 {name=l31 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 240 0 0 {name=M8 L=2 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {M8: I0/2 into the reference branch} 580 285 0 0 0.15 0.15 {}
+T {M8: I0 into the reference branch} 580 285 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 270 0 1 {name=l32 lab=ng}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l33 lab=pb}
 C {devices/lab_pin.sym} 660 210 0 1 {name=l34 lab=VIN}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1280 210 0 1 {name=l40 lab=sref}
 C {devices/lab_pin.sym} 1280 270 0 1 {name=l41 lab=GND}
 C {devices/lab_pin.sym} 1260 240 0 0 {name=l42 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 240 0 0 {name=M10 L=2 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {M10: I0/2 load of the sensing branch} 1540 285 0 0 0.15 0.15 {}
+T {M10: I0 load of the sensing branch} 1540 285 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l43 lab=o1}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l44 lab=pb}
 C {devices/lab_pin.sym} 1620 210 0 1 {name=l45 lab=VIN}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 940 480 0 0 {name=l59 lab=enb}
 C {devices/lab_pin.sym} 980 510 0 1 {name=l60 lab=GND}
 C {devices/lab_pin.sym} 980 480 0 1 {name=l61 lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 480 0 0 {name=M14 L=2 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {M14: I0/2 load of the second stage} 1220 525 0 0 0.15 0.15 {}
+T {M14: I0 load of the second stage} 1220 525 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 510 0 1 {name=l62 lab=o2}
 C {devices/lab_pin.sym} 1260 480 0 0 {name=l63 lab=pb}
 C {devices/lab_pin.sym} 1300 450 0 1 {name=l64 lab=VIN}

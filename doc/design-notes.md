@@ -129,12 +129,51 @@ threshold and delay; at that crossing 19.3 uA and 0.35 nA; the macro's quiescent
 ff_hot the enabled current is still 21.9 uA, because the bias follows (VIN - Vsg)/R1; a longer R1 meets it only by
 giving up 15% at tt.
 
+**zcd: enabled current at ff_hot.** Most of the 21.9 uA was the bias diode M5: twice a mirror's width, it carried
+3.8 uA at tt against 2.4 uA in each of M8 and M14. Fix: M5 at one mirror's size (W 1 L 2) and R1 at 900 um, so
+the bias branch carries one branch current. M5 halved with R1 doubled (970 um) gave 17.5 uA at ff_hot but a
+decision 2.5 ns later at tt, so R1 is a little shorter and the branches carry 8% less than before (2.2 uA at tt).
+The leaf bench now gives 18.4 uA at ff_hot; at tt 9.3 uA enabled (11.5 before), 45.0 ns of delay (43.7), a
+threshold of -5.51 mV (-5.65), an equivalent current of 0.68 mA (0.18) and the same blanking and idle current.
+All five crossings pass, with the equivalent current at most 6.90 mA at ff_cold (5.98 before, limit 10).
+In the whole circuit at tt (`signoff sim signoff/celhys.toml regulate --corner tt`, with the longer divider units
+above) the inductor current at the zero-crossing decision is -1.73, 1.65 and 5.32 mA at VIN 2.5, 3.3 and 4.5 V
+(-1.09, 2.12 and 5.63 mA with the old ZCD), and mean VOUT, ripple and efficiency move by at most 0.03 mV,
+0.011 mV and 0.06 point; the quiescent current stays 2.515 uA.
+
 **powerstage: model bins and dead time.** The kit's 5 V models are binned to W <= 1000 per finger group, so the
 switches are W=1000 nf=100 with mult=4 (R_on 0.6 Ohm at tt, 3.3 V). Dead time by sensing the other gate through
 RC delays (res_high_po and MIM), 9 ns at tt; the anti-ring switch is a 1.2 kOhm PMOS; `swh` tells the one-shot
 when SW is high, from a replica current; a BOOT-SW UVLO divider clamps the HS gate below about 1.5 V (R5);
 the refresh switch is held by a latch set while the LS conducts and reset when it turns off, so C_boot keeps its
 charge in idle.
+
+**powerstage: idle current at ff, 85 C.** The idle run drew 155.8 nA from VIN at ff, 4.5 V, 85 C with res and cap
+high, and 59.1 nA at ff, 2.5 V, 85 C (limit 20 nA, `make crossings` on commit 889b6f7). The device currents at the
+end of that run show where it goes: the HS carries 147.4 nA from VIN to SW at Vgs 0 and Vds 2.70 V (54.3 nA at
+0.70 V), which leaves about 9 and 5 nA for the drivers, the level shifters, the HS-gate sense and the bench's own
+input inverters together. The HS gate sits on SW, held by the 50 um final NMOS, its drain junction carries
+0.19 nA and the kit's model gives it no gate-induced drain leakage, so this is the channel's own subthreshold
+current. The LS leaks 103 nA at the same crossings, but from VOUT through the anti-ring switch, not from VIN.
+We tried two things:
+
+| attempt | ff_rc_high | ff_hot_low_vin | other figures |
+|---|---|---|---|
+| as drawn, HS 4000 um at L 0.5 | 155.8 nA | 59.1 nA | R_on 0.993 Ohm at ss_hot |
+| HS 5000 um at L 0.6 (the same on-resistance) | 139.2 nA | 72.8 nA | R_on 1.006 Ohm and 20.4 nA idle at ss_hot, both over |
+| HS gate 0.2 V below SW in idle (ideal source) | 15.5 nA | 7.5 nA | idle run only |
+| HS gate 0.3 V below SW in idle (ideal source) | 10.3 nA | 5.6 nA | idle run only |
+
+A single 10 um finger sized to the same on-resistance (ss, 85 C, Vgs 2.5 V) leaks 0.82, 0.69, 0.46, 0.35 and
+0.28 times the current of L 0.5 at L 0.55, 0.6, 0.7, 0.8 and 1.0 um, with 1.2 to 4.1 times the gate area, so
+no channel length meets the limit with the gate on SW; the best, L 1.0, would give about 41 nA at ff_rc_high for
+four times the gate charge. The finger's current falls about 4.5 times for every 100 mV of negative Vgs down to
+-0.3 V (0.9 pA/um at ff, 85 C, 2.7 V), and 0.6 V of reverse body bias does about the same. The gate held below
+SW in idle would therefore meet the limit, but the BOOT-SW driver has no node below SW. Its final NMOS (body on
+SW, gate high in idle) holds the gate on SW and would conduct in reverse if the gate were pulled below it, and the
+HS gate's 6 pF must come down well within the bench's first 15 us of idle. It needs an idle signal brought
+into the BOOT-SW domain and a limited pull-down that costs less than it saves, which we have not designed. The
+item stays open.
 
 ## Whole circuit
 
@@ -449,7 +488,7 @@ catches it.
 | one-shot | on-time -29% to +32%, first peak 217 mA | the R and C crossings | on-time is R1 x C1 by design |
 | one-shot | on-time -26% at 4.5 V | ff_cold | K falls from 1.115 to 0.818 uV s between 2.5 and 4.5 V; not traced |
 | one-shot | idle 1.03-2.39 nA (limit 1) | 85 C | minimum-length switches with VIN across them; L 1 on M2, M4, M36 gives 1.70 nA, not yet enough |
-| power stage | idle 156 and 59 nA (limit 20) | ff at 85 C | off current of the 4000 um HS switch, whose width the 1 Ohm on-resistance sets |
+| power stage | idle 156 and 59 nA (limit 20) | ff at 85 C | the HS switch's own channel current at Vgs 0 (147 of 156 nA); no length meets it at 1 Ohm; a gate 0.2 V below SW in idle would (above) |
 | sequencer | packet starts missed by the bench | ff_cold, ff_rc_high | the bench's fixed swh window and its stand-in ton, which falls with hs_on, not the circuit |
 
 The ZCD met its bench at every crossing once its enable switches were lengthened, and the divider once its
