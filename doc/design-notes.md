@@ -64,15 +64,16 @@ The code-16 bottom leg is 67 units against 33.5 above, so FB/VOUT is 0.666747 at
 1.65, 1.70 and 1.76 V at codes 0, 16 and 31 (computed from the ratios).
 
 **divider: string current at ss, res low, -20 C.** The leaf bench drew 1.205 uA at VOUT 1.85 V at ss with res and
-cap low and -20 C (limit 1.03 uA, `make crossings` on commit 889b6f7), because res_high_po runs 18% below typical there. Fix: the same 122 units at
-L 47 (22.66 kOhm at tt), so every ratio stays a ratio of whole units. L 44.8 was not enough (1.035 uA), because
-the contact resistance at each end of a unit does not grow with its length. At that crossing the bench now gives
-0.988 uA, and 0.680 to 0.816 uA at the other four crossings of the corner-crossing table; at tt 0.812 uA, FB/VOUT
-0.0099% from 2/3, range -3.55% to +4.15%, TEST offset +0.367% and worst DNL 0.24 LSB. The drawn row is 8.7 um
-taller (12,489 um2); `signoff run signoff/divider.toml` gives zero DRC errors, an LVS match and an FB-ratio error
-of at most 0.0099% (ff_hot). In the whole circuit at tt (`signoff sim signoff/celhys.toml regulate --corner tt`)
-mean VOUT is 1.80669, 1.80164 and 1.80353 V at VIN 2.5, 3.3 and 4.5 V (1.80666, 1.80161 and 1.8032 V before), ripple
-21.1, 11.7 and 17.5 mV, efficiency 91.1, 90.8 and 87.3%. The quiescent current at tt fell from 2.694 to 2.515 uA.
+cap low and -20 C (limit 1.03 uA, `make crossings` on commit 889b6f7), because res_high_po runs 18% below typical
+there. Fix: the same 122 units at L 47 (22.66 kOhm at tt), so every ratio stays a ratio of whole units. L 44.8 was
+not enough (1.035 uA), because the contact resistance at each end of a unit does not grow with its length. At that
+crossing the bench now gives 0.988 uA, and 0.680 to 0.816 uA at the other four crossings of the corner-crossing
+table; at tt 0.812 uA, FB/VOUT 0.0099% from 2/3, range -3.55% to +4.15%, TEST offset +0.367% and worst DNL 0.24
+LSB. The drawn row is 8.7 um taller (12,489 um2); `signoff run signoff/divider.toml` gives zero DRC errors, an LVS
+match and an FB-ratio error of at most 0.0099% (ff_hot). In the whole circuit at tt
+(`signoff sim signoff/celhys.toml regulate --corner tt`) mean VOUT is 1.80669, 1.80164 and 1.80353 V at VIN 2.5,
+3.3 and 4.5 V (1.80666, 1.80161 and 1.8032 V before), ripple 21.1, 11.7 and 17.5 mV, efficiency 91.1, 90.8 and
+87.3%. The quiescent current at tt fell from 2.694 to 2.515 uA.
 
 **divider: res_xhigh_po, three attempts.** benches/blocks/divider_resistors.sp sets the cell beside two twins in
 res_xhigh_po of the same 122 units (W 0.69 L 5.9, and W 1.41 L 12.54), with the kit's antenna diodes on FB and the
@@ -139,7 +140,8 @@ All five crossings pass, with the equivalent current at most 6.90 mA at ff_cold 
 In the whole circuit at tt (`signoff sim signoff/celhys.toml regulate --corner tt`, with the longer divider units
 above) the inductor current at the zero-crossing decision is -1.73, 1.65 and 5.32 mA at VIN 2.5, 3.3 and 4.5 V
 (-1.09, 2.12 and 5.63 mA with the old ZCD), and mean VOUT, ripple and efficiency move by at most 0.03 mV,
-0.011 mV and 0.06 point; the quiescent current stays 2.515 uA.
+0.011 mV and 0.06 point; the quiescent current stays 2.515 uA, and the load step at tt dips 11.5 mV with a most
+negative inductor current of -11.8 mA (`signoff sim ... step --corner tt`, rows met).
 
 **powerstage: model bins and dead time.** The kit's 5 V models are binned to W <= 1000 per finger group, so the
 switches are W=1000 nf=100 with mult=4 (R_on 0.6 Ohm at tt, 3.3 V). Dead time by sensing the other gate through
