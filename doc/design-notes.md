@@ -174,8 +174,12 @@ four times the gate charge. The finger's current falls about 4.5 times for every
 SW in idle would therefore meet the limit, but the BOOT-SW driver has no node below SW. Its final NMOS (body on
 SW, gate high in idle) holds the gate on SW and would conduct in reverse if the gate were pulled below it, and the
 HS gate's 6 pF must come down well within the bench's first 15 us of idle. It needs an idle signal brought
-into the BOOT-SW domain and a limited pull-down that costs less than it saves, which we have not designed. The
-item stays open.
+into the BOOT-SW domain and a limited pull-down that costs less than it saves, which we have not designed.
+A PMOS high side would meet the limit: benches/blocks/hs_switch_unit.sp (one 10 um finger of each, L 0.5) at ff, 85 C
+gives 9,733 um of PMOS for 1 Ohm at 2.5 V of drive, which leaks 7.1 nA at 2.5 V and 16.3 nA at 4.5 V, against
+138 and 172 nA for the NMOS of the same on-resistance (the crossings' copies of the deck, on this circuit). It
+has 2.4 times the gate area and no bootstrap, and the converter is specified with a bootstrapped NMOS high side,
+so we keep the NMOS. The item stays open with these three attempts.
 
 ## Whole circuit
 
@@ -490,7 +494,7 @@ catches it.
 | one-shot | on-time -29% to +32%, first peak 217 mA | the R and C crossings | on-time is R1 x C1 by design |
 | one-shot | on-time -26% at 4.5 V | ff_cold | K falls from 1.115 to 0.818 uV s between 2.5 and 4.5 V; not traced |
 | one-shot | idle 1.03-2.39 nA (limit 1) | 85 C | minimum-length switches with VIN across them; L 1 on M2, M4, M36 gives 1.70 nA, not yet enough |
-| power stage | idle 156 and 59 nA (limit 20) | ff at 85 C | the HS switch's own channel current at Vgs 0 (147 of 156 nA); no length meets it at 1 Ohm; a gate 0.2 V below SW in idle would (above) |
+| power stage | idle 156 and 59 nA (limit 20) | ff at 85 C | the HS switch's own channel current at Vgs 0 (147 of 156 nA); no length meets it at 1 Ohm; a gate 0.2 V below SW in idle or a PMOS high side would (above) |
 | sequencer | packet starts missed by the bench | ff_cold, ff_rc_high | the bench's fixed swh window and its stand-in ton, which falls with hs_on, not the circuit |
 
 The ZCD met its bench at every crossing once its enable switches were lengthened, and the divider once its
