@@ -178,9 +178,8 @@ into the BOOT-SW domain and a limited pull-down that costs less than it saves, w
 A PMOS high side would meet the limit: benches/blocks/hs_switch_unit.sp (one 10 um finger of each, L 0.5) at ff, 85 C
 gives 9,733 um of PMOS for 1 Ohm at 2.5 V of drive, which leaks 7.1 nA at 2.5 V and 16.3 nA at 4.5 V, against
 138 and 172 nA for the NMOS of the same on-resistance (run by hand with the models of the ff_hot_low_vin and
-ff_rc_high crossings). It
-has 2.4 times the gate area and no bootstrap, and the converter is specified with a bootstrapped NMOS high side,
-so we keep the NMOS. The item stays open with these three attempts.
+ff_rc_high crossings). It has 2.4 times the gate area and no bootstrap, and the converter is specified with a
+bootstrapped NMOS high side, so we keep the NMOS. The item stays open with these three attempts.
 
 ## Whole circuit
 
