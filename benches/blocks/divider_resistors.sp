@@ -2,7 +2,7 @@
 .include build/models_tt.spice
 .include build/cells/divider.spice
 
-* twin of the cell: the same 122 units in res_xhigh_po, W 0.69 and L 5.9 (18.57 kOhm at tt) unless given
+* twin of the cell: the same 122 units in res_xhigh_po, W 0.69 and L 5.9 unless given (18.57 kOhm at tt, the cell's unit before L 47; only ratios are compared)
 .subckt unit_xhigh r0 r1 w=0.69 l=5.9
 x1 r1 r0 0 sky130_fd_pr__res_xhigh_po W={w} L={l} mult=1 m=1
 .ends
