@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=enb}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VIN}
 T {M1: en inverter, 2:1 for a mid-rail trip} -60 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=M2 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=M2 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=GND}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=go}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l11 lab=gob}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l12 lab=VIN}
 T {M3: go inverter} 580 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=M4 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=M4 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l13 lab=gob}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=go}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=GND}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 0 210 0 1 {name=l25 lab=g}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l26 lab=rbn}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l27 lab=GND}
 T {R2: start-up and floor bias ~2 uA, so the self-biased loop cannot rest at zero} -60 285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 240 0 0 {name=M26 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 240 0 0 {name=M26 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 340 210 0 1 {name=l28 lab=rbn}
 C {devices/lab_pin.sym} 300 240 0 0 {name=l29 lab=en}
 C {devices/lab_pin.sym} 340 270 0 1 {name=l30 lab=GND}
@@ -94,19 +94,19 @@ C {devices/lab_pin.sym} 300 480 0 0 {name=l52 lab=nm}
 C {devices/lab_pin.sym} 340 510 0 1 {name=l53 lab=GND}
 C {devices/lab_pin.sym} 340 480 0 1 {name=l54 lab=GND}
 T {M11: ramp current, I(R1)/2} 260 525 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 480 0 0 {name=M27 L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 480 0 0 {name=M27 L=4 W=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 660 450 0 1 {name=l55 lab=VIN}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l56 lab=pm}
 C {devices/lab_pin.sym} 660 510 0 1 {name=l57 lab=pm}
 C {devices/lab_pin.sym} 660 480 0 1 {name=l58 lab=VIN}
 T {M27: ramp mirror input} 580 525 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 480 0 0 {name=M28 L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 480 0 0 {name=M28 L=4 W=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 980 450 0 1 {name=l59 lab=VIN}
 C {devices/lab_pin.sym} 940 480 0 0 {name=l60 lab=pm}
 C {devices/lab_pin.sym} 980 510 0 1 {name=l61 lab=r1}
 C {devices/lab_pin.sym} 980 480 0 1 {name=l62 lab=VIN}
 T {M28: ramp source into C1} 900 525 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 480 0 0 {name=C1 W=47 L=47 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 480 0 0 {name=C1 W=46.2 L=46.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l63 lab=r1}
 C {devices/lab_pin.sym} 1280 510 0 1 {name=l64 lab=GND}
 T {C1: ramp cap, t_on = 2 R1 C1 VREF/(VIN - VOUT); 47 um centres Ipk between ff_hot and ss_cold} 1220 525 0 0 0.15 0.15 {}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 620 960 0 0 {name=l99 lab=co}
 C {devices/lab_pin.sym} 660 990 0 1 {name=l100 lab=cob}
 C {devices/lab_pin.sym} 660 960 0 1 {name=l101 lab=VIN}
 T {M35: trip inverter} 580 1005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 960 0 0 {name=M36 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 960 0 0 {name=M36 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 980 930 0 1 {name=l102 lab=cob}
 C {devices/lab_pin.sym} 940 960 0 0 {name=l103 lab=co}
 C {devices/lab_pin.sym} 980 990 0 1 {name=l104 lab=GND}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 940 1200 0 0 {name=l126 lab=nc}
 C {devices/lab_pin.sym} 980 1230 0 1 {name=l127 lab=GND}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l128 lab=GND}
 T {M16: clamp ramp sink, long L for a small current} 900 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1200 0 0 {name=C2 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1200 0 0 {name=C2 W=25.3 L=25.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1170 0 1 {name=l129 lab=r2}
 C {devices/lab_pin.sym} 1280 1230 0 1 {name=l130 lab=VIN}
 T {C2: clamp ramp cap, ends a packet about 3.5 us after the enable at 3.3 V} 1220 1245 0 0 0.15 0.15 {}
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 940 1440 0 0 {name=l148 lab=d}
 C {devices/lab_pin.sym} 980 1470 0 1 {name=l149 lab=db}
 C {devices/lab_pin.sym} 980 1440 0 1 {name=l150 lab=VIN}
 T {M22: first gain stage, low trip to catch d early} 900 1485 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 1440 0 0 {name=M23 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 1440 0 0 {name=M23 L=1 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1410 0 1 {name=l151 lab=db}
 C {devices/lab_pin.sym} 1260 1440 0 0 {name=l152 lab=d}
 C {devices/lab_pin.sym} 1300 1470 0 1 {name=l153 lab=GND}
@@ -272,3 +272,15 @@ C {devices/lab_pin.sym} -20 1680 0 0 {name=l160 lab=db}
 C {devices/lab_pin.sym} 20 1710 0 1 {name=l161 lab=GND}
 C {devices/lab_pin.sym} 20 1680 0 1 {name=l162 lab=GND}
 T {M25: output driver} -60 1725 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 1600 0 0 {name=M38 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1570 0 1 {name=l906 lab=VIN}
+C {devices/lab_pin.sym} 1260 1600 0 0 {name=l907 lab=en}
+C {devices/lab_pin.sym} 1300 1630 0 1 {name=l908 lab=pm}
+C {devices/lab_pin.sym} 1300 1600 0 1 {name=l909 lab=VIN}
+T {M38: ties the ramp mirror off while en is low. Left floating, pm crept up through M27 for tens of us and M28 passed the tail to ground} 1220 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1600 0 0 {name=M39 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1570 0 1 {name=l910 lab=VOUT}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l911 lab=en}
+C {devices/lab_pin.sym} 1620 1630 0 1 {name=l912 lab=g}
+C {devices/lab_pin.sym} 1620 1600 0 1 {name=l913 lab=VOUT}
+T {M39: ties the replica gate to VOUT while en is low, for the same reason on M5} 1540 1645 0 0 0.15 0.15 {}
