@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=GND}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=GND}
-T {M2: en inverter} 260 45 0 0 0.15 0.15 {}
+T {M2: en inverter, L 1 for its leakage with VIN across in idle} 260 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 0 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=VIN}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=go}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 980 -30 0 1 {name=l13 lab=gob}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=go}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=GND}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=GND}
-T {M4: go inverter} 900 45 0 0 0.15 0.15 {}
+T {M4: go inverter, L 1 as M2} 900 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 0 0 0 {name=M5 L=0.5 W=80 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 lab=VOUT}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=g}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 340 210 0 1 {name=l28 lab=rbn}
 C {devices/lab_pin.sym} 300 240 0 0 {name=l29 lab=en}
 C {devices/lab_pin.sym} 340 270 0 1 {name=l30 lab=GND}
 C {devices/lab_pin.sym} 340 240 0 1 {name=l31 lab=GND}
-T {M26: R2 enable} 260 285 0 0 0.15 0.15 {}
+T {M26: R2 enable, L 1 as M2} 260 285 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 240 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 660 210 0 1 {name=l32 lab=VIN}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l33 lab=enb}
@@ -105,11 +105,11 @@ C {devices/lab_pin.sym} 980 450 0 1 {name=l59 lab=VIN}
 C {devices/lab_pin.sym} 940 480 0 0 {name=l60 lab=pm}
 C {devices/lab_pin.sym} 980 510 0 1 {name=l61 lab=r1}
 C {devices/lab_pin.sym} 980 480 0 1 {name=l62 lab=VIN}
-T {M28: ramp source into C1} 900 525 0 0 0.15 0.15 {}
+T {M28: ramp source into C1. L 4: at L 2 the ff model's output conductance gave 1.35 times M27's current at VIN 4.5 V} 900 525 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 480 0 0 {name=C1 W=46.2 L=46.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l63 lab=r1}
 C {devices/lab_pin.sym} 1280 510 0 1 {name=l64 lab=GND}
-T {C1: ramp cap, t_on = 2 R1 C1 VREF/(VIN - VOUT); 47 um centres Ipk between ff_hot and ss_cold} 1220 525 0 0 0.15 0.15 {}
+T {C1: ramp cap, t_on = 2 R1 C1 VREF/(VIN - VOUT); 46.2 um sets K 1.10 uV.s at 3.3 V} 1220 525 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 480 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l65 lab=r1}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l66 lab=gob}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 980 930 0 1 {name=l102 lab=cob}
 C {devices/lab_pin.sym} 940 960 0 0 {name=l103 lab=co}
 C {devices/lab_pin.sym} 980 990 0 1 {name=l104 lab=GND}
 C {devices/lab_pin.sym} 980 960 0 1 {name=l105 lab=GND}
-T {M36: trip inverter} 900 1005 0 0 0.15 0.15 {}
+T {M36: trip inverter, L 1 as M2} 900 1005 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 960 0 0 {name=M18 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 930 0 1 {name=l106 lab=VIN}
 C {devices/lab_pin.sym} 1260 960 0 0 {name=l107 lab=cob}
@@ -211,7 +211,7 @@ T {M16: clamp ramp sink, long L for a small current} 900 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1200 0 0 {name=C2 W=25.3 L=25.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1170 0 1 {name=l129 lab=r2}
 C {devices/lab_pin.sym} 1280 1230 0 1 {name=l130 lab=VIN}
-T {C2: clamp ramp cap, ends a packet about 3.5 us after the enable at 3.3 V} 1220 1245 0 0 0.15 0.15 {}
+T {C2: clamp ramp cap, ends a packet about 3.4 us after the enable at 3.3 V} 1220 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M17 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l131 lab=VIN}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l132 lab=en}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1300 1410 0 1 {name=l151 lab=db}
 C {devices/lab_pin.sym} 1260 1440 0 0 {name=l152 lab=d}
 C {devices/lab_pin.sym} 1300 1470 0 1 {name=l153 lab=GND}
 C {devices/lab_pin.sym} 1300 1440 0 1 {name=l154 lab=GND}
-T {M23: first gain stage} 1220 1485 0 0 0.15 0.15 {}
+T {M23: first gain stage, L 1 as M2} 1220 1485 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1440 0 0 {name=M24 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1410 0 1 {name=l155 lab=VIN}
 C {devices/lab_pin.sym} 1580 1440 0 0 {name=l156 lab=db}

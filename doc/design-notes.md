@@ -106,6 +106,51 @@ from the CI run. The leaf (`ngspice -b benches/blocks/oneshot.sp`): local bias s
 0.66 nA, 52 uA while enabled at 3.3 V. benches/oneshot_first.sp holds the first on-time after a long idle within
 0.8% of a settled one at ss_cold 2.5 V and 0.02% at ff_hot 4.5 V.
 
+**oneshot: on-time short at 4.5 V at ff.** At ff, -20 C the leaf gave K 1.115 uV.s at VIN 2.5 V but 0.818 uV.s
+at 4.5 V, an on-time 25.6% short of its target (21.2% at ff, 85 C). Cause: the ramp mirror's output M28, at L 2,
+sees VIN less the ramp across it against about 1.3 V on its diode M27, and the kit's ff model at that length has a
+steep output conductance. With the ramp held at 0.6 V, M28 gave 1.08 times M27's current at VIN 2.5 V and 1.35
+times at 4.5 V at ff, -20 C (1.03 and 1.06 at tt). The replica's offset and the NMOS mirror moved by the same 5-6%
+at both corners. Fix: M27 and M28 at L 4, W 16, which gives 1.01 to 1.04 over 2.5-4.5 V at tt and at ff, -20 C,
+and C1 at 46.2 um, because the flatter mirror had raised K by 3.7% at tt. The leaf at ff, -20 C now gives +5.1%,
+-1.6% and -6.4% against the target at 2.5, 3.3 and 4.5 V, and +9.0%, +3.7% and -1.0% at ff, 85 C. The old mirror
+had also hidden part of R1 x C1 at 4.5 V, so at ff, 85 C with res and cap high the 4.5 V on-time moved from -1.1%
+to +24.7% (see the res and cap note below).
+
+**oneshot: clamp past the bench's second enable.** At ff, -20 C the clamp ended a packet 3951 ns after `en`,
+later than the bench's second enable of 3.9 us, so that packet never tripped and the bench printed `measure tton2
+failed`. Fix: C2 at 25.3 um. The clamp is now 3380 ns at tt and 2830-3792 ns over the crossings.
+
+**oneshot: idle current at 85 C.** The leaf drew 1.03-2.39 nA in idle at 85 C (limit 1 nA), and L 1 on M2, M4 and
+M36 alone gave 1.70 nA. There were two causes. The mirror gate `pm` and the replica gate `g` were left floating
+when `en` fell and crept up through the diodes M27 and M5. That tail falls only as 1/t and was still 0.37 nA from
+VIN and 0.30 nA from VOUT 10 us after a packet at tt, where nothing leaks (1.2 nA with the larger M27 above). The
+NMOS of the en, go, trip and first gain-stage inverters, at L 0.5 with VIN across them, also leaked 0.24-0.26 nA
+each at ff, 85 C, 3.3 V (1.44 nA in all from an .op). Fix: M38 and M39 hold `pm` at VIN and `g` at VOUT while `en`
+is low, and M2, M4, M23, M26 and M36 are at L 1 (17 pA each at W 1, ff, 85 C). The .op at ff, 85 C now gives
+0.32 nA. The leaf gives 0.19 nA at tt, 0.73 nA at ff, 85 C and 0.35 nA at ss, 85 C, and 0.25 nA of the 0.73 nA
+is the bench's own load inverter. The local bias now starts with `g` at VOUT and settles in 23 ns (17 ns before).
+
+**oneshot: on-time at the res and cap corners.** K is 2 R1 C1 VREF, and the kit moves every resistor and every
+capacitor the same way in its res and cap corners. The res_high_po sheet of 325 Ohm/sq goes to 277 and 370 (-14.8%,
++13.8%) and the MIM's 2.00 fF/um2 to 1.78 and 2.23 (-11.0%, +11.5%), so R1 x C1 spans 0.757 to 1.274. The leaf
+shows the same. K at 3.3 V is 0.766 of its typical-passives value at ss, -20 C and 1.260 at ff, 85 C (-25.2% and
++30.7% against the target). We found no pairing in the kit that cancels this. The tightest resistor, n+ diffusion at
+±10%, still gives 0.80 to 1.23 with the MIM. A gate-oxide capacitor would only look better because the kit's 5 V
+models give the oxide no corner, and its C(V) would bend across a ramp that starts at 0 V. A ratio cannot stand in
+for the time constant either, because K must match L x Ipk of the inductor, an absolute. Holding ±10% at 3.3 V at
+these corners needs K trimmed at test, for example C1 in binary parts beside the VOUT trim, and that adds a port.
+The first-packet peak follows R1 x C1 too: 223 mA at ff, 85 C with res and cap high, and 199.7 mA at ss, -20 C with
+typical passives (203.7 mA before the changes above). At VOUT 0.5 V the replica runs out of headroom and holds x
+near 0.93 V, so that on-time is 750 ns at tt against K/(VIN - VOUT) = 550 ns.
+
+The figures in these four notes come from the leaf bench and benches/oneshot_first.sp run by hand at each
+crossing, one deck at a time with the crossings script's models, on commit 21c736d. At tt the leaf passes with K
+1.177, 1.103 and 1.050 uV.s at 2.5, 3.3 and 4.5 V, a first peak of 187 mA and 0.19 nA idle, oneshot_first stays
+within 0.53% at every crossing and 0.43% at tt, and the replica loop's margin is 31.0 dB at tt. Regulate
+(`signoff sim signoff/celhys.toml regulate`) gives a packet peak of 92.8-105.5 mA and 90.8% efficiency at tt, and
+76.8-85.9 mA and 91.4% at ff_hot. The quiescent current at tt stays 2.694 uA.
+
 **zcd: late decision.** The first cut's internal pole added 100 ns of delay. Fix: L=0.5 in the gain stage; 44 ns,
 -5.7 mV threshold, 67 ns of blanking after LS turn-on, 12 uA while enabled at tt.
 
@@ -436,14 +481,13 @@ catches it.
 | comparator | hysteresis 2.79 mV, 6.44 and 7.14 mV (window 3-6) | ff_cold; ss_hot, ff_rc_high | the weak-inversion cross-coupled loads scale with kT/q, a factor of 2.56 over -20 to 85 C against a 2:1 window; a current-ratio hysteresis would be a redesign |
 | comparator | supply 1.05-1.55 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of the bias current, which spans 70-213 nA over the corners; about five units would meet it and nearly double the delay at ss_cold |
 | divider | 1.205 uA (limit 1.03) | ss_rc_low | res_high_po 18% low; 44.8 um units would meet it at 0.85 uA at tt and a redrawn divider |
-| one-shot | on-time -29% to +32%, first peak 217 mA | the R and C crossings | on-time is R1 x C1 by design |
-| one-shot | on-time -26% at 4.5 V | ff_cold | K falls from 1.115 to 0.818 uV s between 2.5 and 4.5 V; not traced |
-| one-shot | idle 1.03-2.39 nA (limit 1) | 85 C | minimum-length switches with VIN across them; L 1 on M2, M4, M36 gives 1.70 nA, not yet enough |
+| one-shot | on-time -29% to +32%, first peak 217 mA | the R and C crossings | on-time is R1 x C1 by design; after the mirror and idle fixes (by hand) -29% to +38%, first peak 223 mA, a trim of K would be needed (one-shot notes) |
 | power stage | idle 156 and 59 nA (limit 20) | ff at 85 C | off current of the 4000 um HS switch, whose width the 1 Ohm on-resistance sets |
 | sequencer | packet starts missed by the bench | ff_cold, ff_rc_high | the bench's fixed swh window and its stand-in ton, which falls with hs_on, not the circuit |
 
-The ZCD met its bench at every crossing once its enable switches were lengthened (above). All these stay listed
-in signoff/pending.
+The ZCD met its bench at every crossing once its enable switches were lengthened (above). The one-shot's
+on-time at 4.5 V and its idle current were mended since that run (one-shot notes), and its bench now misses
+only at ss_rc_low and ff_rc_high. All these stay listed in signoff/pending.
 
 **The divider in res_xhigh_po.** See the divider notes above; listed in signoff/pending.
 
