@@ -149,7 +149,8 @@ crossing, one deck at a time with the crossings script's models, on commit 21c73
 1.177, 1.103 and 1.050 uV.s at 2.5, 3.3 and 4.5 V, a first peak of 187 mA and 0.19 nA idle, oneshot_first stays
 within 0.53% at every crossing and 0.43% at tt, and the replica loop's margin is 31.0 dB at tt. Regulate
 (`signoff sim signoff/celhys.toml regulate`) gives a packet peak of 92.8-105.5 mA and 90.8% efficiency at tt, and
-76.8-85.9 mA and 91.4% at ff_hot. The quiescent current at tt stays 2.694 uA.
+76.8-85.9 mA and 91.4% at ff_hot. The quiescent current at tt stays 2.694 uA, and start-up at tt meets its rows
+(settled within 0.013%, peak 1.8084 V, 187.8 mA at the VIN pin).
 
 **zcd: late decision.** The first cut's internal pole added 100 ns of delay. Fix: L=0.5 in the gain stage; 44 ns,
 -5.7 mV threshold, 67 ns of blanking after LS turn-on, 12 uA while enabled at tt.
