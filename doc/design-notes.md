@@ -86,6 +86,24 @@ the output nodes slewing. Fix: tail of 8 units; 130 ns at tt, 209 ns at ss_cold 
 **comparator: hysteresis lost.** With W=1 loads the cross-coupled pair did not overcome the diode loads, so the
 hysteresis was under 1 mV. Fix: diode loads W=2, cross-coupled W=2.4 (L=1); 5.1 mV at FB at tt.
 
+**comparator: hysteresis and supply current at the crossings (open).** At the five crossings (commit 889b6f7)
+the hysteresis ran from 2.79 mV (ff_cold) to 7.14 mV (ff_rc_high) against its 3-6 mV window, and the supply
+current reached 1.55 uA (ff_rc_high) against 1.0 uA. The hysteresis is only what is left of the
+cross-coupled pair's 1.19 width ratio after channel-length modulation, because at the trip the cross-coupled
+device sits about 0.6 V lower in drain voltage than the diode it is compared with. At tt the input currents split
+only 1.036 to 1 at the trip, and that small remainder moves with temperature, process and VIN. The supply current
+is nine units of a bias current that itself doubles from ff_cold to ff_rc_high. We tried three changes. Longer
+loads (L=3, W 6 and 6.51) brought the hysteresis inside the window at every crossing (3.26-5.73 mV) but slowed
+the delay at tt to 229 and 336 ns. A hysteresis set by a current follows temperature alone. We took 1/40 of the
+tail from eight tail units in series and switched it onto whichever of a and b lost the last decision, with the
+cross-coupled pair equal to the diodes. With nine tail units this met the window alone (3.62-5.27 mV) and left
+the supply current as it was. With five tail units and a smaller input pair, loads and second stage it met both
+on the schematic (3.71-5.46 mV, 0.43-0.88 uA), at 4.50 mV, 76 and 69 ns and 0.50 uA at tt. Drawn, with DRC and LVS clean, it took 235 and 208 ns at tt and 262 and 233 ns at
+ss_cold against 200 ns. The drawn delay goes with the tail current, because the 8-9 fF of wiring on each of a and
+b is slewed before the latch acts, and five units give a little over half the old current. A larger cross-coupled
+ratio did not shorten it. Both misses stay open. A fix needs a narrower spread of the bias current, so that the
+tail can stay near seven units at ss_cold and under six at ff_rc_high, or a and b drawn with far less wiring.
+
 **oneshot: on-time spread and start-up peak.** A plain mirror from the 100 nA bias settled in microseconds after
 `os_en` (R9), and the first packet at start-up peaked at 248 mA at ss_cold. Cause: the local bias started from
 zero; the ramp current was set by a device Vth. Fix: a replica-biased local current source enabled with the packet,
@@ -433,8 +451,8 @@ catches it.
 
 | block | miss | crossing | reason |
 |---|---|---|---|
-| comparator | hysteresis 2.79 mV, 6.44 and 7.14 mV (window 3-6) | ff_cold; ss_hot, ff_rc_high | the weak-inversion cross-coupled loads scale with kT/q, a factor of 2.56 over -20 to 85 C against a 2:1 window; a current-ratio hysteresis would be a redesign |
-| comparator | supply 1.05-1.55 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of the bias current, which spans 70-213 nA over the corners; about five units would meet it and nearly double the delay at ss_cold |
+| comparator | hysteresis 2.79 mV, 6.44 and 7.14 mV (window 3-6) | ff_cold; ss_hot, ff_rc_high | the hysteresis is the remainder of a 1.19 load ratio after channel-length modulation; a switched current set it within the window but not within the drawn delay (see Leaves) |
+| comparator | supply 1.05-1.55 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of the bias current, which spans 70-213 nA over the corners; five units met it on the schematic, but drawn the delay reached 262 ns at ss_cold |
 | divider | 1.205 uA (limit 1.03) | ss_rc_low | res_high_po 18% low; 44.8 um units would meet it at 0.85 uA at tt and a redrawn divider |
 | one-shot | on-time -29% to +32%, first peak 217 mA | the R and C crossings | on-time is R1 x C1 by design |
 | one-shot | on-time -26% at 4.5 V | ff_cold | K falls from 1.115 to 0.818 uV s between 2.5 and 4.5 V; not traced |
