@@ -62,7 +62,7 @@ vms sw_r vh 0
 + v(xdut.xseq.off)=0 v(xdut.xseq.offb)={vdd} v(vin_b)={vdd} v(cst_n)=0
 * FB at its code-16 share of VOUT (as in the regulate bench)
 + v(xdut.fb)={vhold*2/3}
-* gmin stepping first: a direct Newton step can overflow in the bias's res_xhigh_po (an error voids the run)
+* gmin stepping first, from the settled state's .ic
 .option noopiter
 .option method=gear
 * the bias as after power-up: its start-up capacitor empty, so that the operating point cannot settle in the

@@ -68,8 +68,7 @@ iload VOUT 0 {iload}
 * FB at its code-16 share of VOUT, so that the operating point starts the divider and the comparator on the
 * solution that the rest of the settled state implies
 + v(xdut.fb)={1.801*2/3}
-* Start the operating point with gmin stepping: res_xhigh_po (the bias's R1) is a behavioural resistor whose
-* first direct Newton step can overflow ("out of range for ^"), an error that voids the run.
+* gmin stepping first, from the settled state's .ic
 .option noopiter
 * 40 ns steps at most between packets: against 5 ns (tt, 3.3 V) mean VOUT within 0.05 mV, ripple 0.04 mV,
 * efficiency 0.01 point; 100 ns let the crossing period drift by 10%

@@ -77,7 +77,7 @@ bload VOUT 0 i = {ilo} + {ihi - ilo}*v(trig)
 + v(xdut.xseq.off)=0 v(xdut.xseq.offb)={vdd} v(vin_b)={vdd} v(cst_n)=0
 * FB at its code-16 share of VOUT (as in the regulate bench)
 + v(xdut.fb)={1.800*2/3}
-* gmin stepping first: a direct Newton step can overflow in the bias's res_xhigh_po (an error voids the run)
+* gmin stepping first, from the settled state's .ic
 .option noopiter
 * Gear integration: the trapezoidal rule rings the logic's latch nodes at the SW edges (as in the regulate bench)
 .option method=gear

@@ -59,12 +59,12 @@ set pitch 0.8
 set spines {VIN GND nb pb ready nr su r1 f g ga gb}
 set tracky [dict create]
 
-# Resistor R1: 22 series segments of 13 um (286 um in all)
-set rseg 22
-set rl 13.0
+# Resistor R1: 44 series segments of 42.4 um (1865.6 um in all)
+set rseg 44
+set rl 42.4
 set rx0 0.0
 set ry0 2.0
-place res_xhigh_po_0p69 R1 $rx0 $ry0 w 0.69 l $rl nx $rseg
+place res_high_po_0p69 R1 $rx0 $ry0 w 0.69 l $rl nx $rseg
 set rhw [expr {($rseg - 1) * 1.17 / 2 + 0.91}]
 set rhh [expr {$rl / 2 + 2.645}]
 set rcx [expr {$rx0 + $rhw}]

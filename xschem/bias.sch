@@ -21,8 +21,9 @@ C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=pb}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=nb}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=nr}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 640 0 0 0 {name=R1 W=0.69 L=286.0 model=res_xhigh_po spiceprefix=X mult=1}
-T {R1: sets I_ref = dVgs/R1 ~100 nA} 680 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R1 W=0.69 L=1865.6 model=res_high_po spiceprefix=X mult=1}
+T {R1: sets I_ref = dVgs/R1 ~100 nA; res_high_po, drawn as 44 x 42.4 um: res_xhigh_po units of 13 um
+were thrown onto a false branch by a Newton step (nr at 140 kV) and the bias never restarted} 680 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l9 lab=nr}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l10 lab=GND}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 lab=GND}

@@ -43,8 +43,8 @@ the leaf bench: step the gate voltages of the code switches linearly instead of 
 read "high" for good and VOUT rose with no packets. At 2.5 V the same happened after a few crossings. Cause: the
 kit's res_xhigh_po body is R (1 - bp2 + bp2 sqrt(1 + (bq2 Efac V)^2)) with bp2 = -0.1228, which turns negative
 above about 50 V across a short unit (2 kV across RF); a Newton step at the SW edge lands there and the negative
-branch holds itself. Fix: the divider in res_high_po (a linear model). The bias keeps its R1 in res_xhigh_po: it
-carries 90 mV.
+branch holds itself. Fix: the divider in res_high_po (a linear model). The bias kept its R1 in res_xhigh_po, since it
+carries 90 mV, until the drawn core showed the same failure there (below).
 
 **divider: segments that could not be matched.** The res_high_po segments had lengths that were no multiple of
 one unit (RT 1313.68 um, RF 2302.12 um), so they could not be drawn common-centroid. The divider is now 122 equal
@@ -208,11 +208,17 @@ above) the inductor current at the zero-crossing decision is -1.73, 1.65 and 5.3
 negative inductor current of -11.8 mA (`signoff sim ... step --corner tt`, rows met).
 
 **powerstage: model bins and dead time.** The kit's 5 V models are binned to W <= 1000 per finger group, so the
-switches are W=1000 nf=100 with mult=4 (R_on 0.6 Ohm at tt, 3.3 V). Dead time by sensing the other gate through
+switches are W=1000 nf=100 with mult=4 (R_on 0.6 Ohm at tt, 3.3 V; the HS later 5 x 840 um, below). Dead time by sensing the other gate through
 RC delays (res_high_po and MIM), 9 ns at tt; the anti-ring switch is a 1.2 kOhm PMOS; `swh` tells the one-shot
 when SW is high, from a replica current; a BOOT-SW UVLO divider clamps the HS gate below about 1.5 V (R5);
 the refresh switch is held by a latch set while the LS conducts and reset when it turns off, so C_boot keeps its
 charge in idle.
+
+**powerstage: HS on-resistance at ss, 85 C.** The corner-crossing run on commit ae5446c gave the HS 1.004 Ohm at
+ss, 2.5 V, 85 C (limit 1 Ohm; 0.993 in the run on commit 889b6f7, before the HS-gate sense). The HS is now 5 x 840 um
+(4200 um, since the kit bins W at 1010 um an instance): 0.958 Ohm at that crossing and 0.591 Ohm at tt, with the
+packet efficiency of the leaf bench at tt 92.15% and its idle current at ff, 2.5 V, 85 C 62.1 nA (59.4 before),
+both by hand with the leaf bench.
 
 **powerstage: idle current at ff, 85 C.** The idle run drew 155.8 nA from VIN at ff, 4.5 V, 85 C with res and cap
 high, and 59.1 nA at ff, 2.5 V, 85 C (limit 20 nA, `make crossings` on commit 889b6f7). The device currents at the
@@ -519,6 +525,21 @@ wire stayed beside the new one; comparator.tcl deleted every cell in build/layou
 each script deletes its own top cell first and nothing else. Rebuilding the bias and the comparator over an
 existing build now gives the same extracted netlists as a clean one.
 
+**bias: R1 thrown onto a false branch.** The first CI run with the drawn core (commit b8e30f3) ended SIGNOFF FAIL:
+the operating points of the trim and trimmed runs at tt, samples 4 and 5, overflowed in R1's res_xhigh_po units ("out
+of range for ^"). In a regulate run at tt, 4.5 V on the next circuit (commit ae5446c with the wider HS, by hand) the
+converter stopped at 271 us: R1's node nr stood at 140 kV, the beta multiplier carried no current, `ready` was low,
+and VOUT sank for 400 us with no packet (mean 1.7729 V, ripple 96.7 mV). The same deck with the earlier HS failed the
+same way, and whether a run fails changed with ngspice's start-up settings. Cause: the drawn R1 is 22 units of 13 um,
+whose false branch begins near 90 V a unit against 2 kV for the schematic's single 286 um unit, so a Newton step at a
+switching edge can reach it; and the start-up, whose capacitor charged at power-up, does not inject again. Fix: R1
+in res_high_po (a linear model), 44 series segments of 42.4 um at W 0.69, 902 kOhm at tt as before. The quiescent
+current at tt is 2.516 uA (2.515), the regulate run at tt meets every row at 2.5, 3.3 and 4.5 V, and
+`signoff run signoff/bias.toml` gives zero DRC errors, an LVS match and at least 73.9 nA 50 us after the VIN ramps
+(70.3 before), on 10,740 um2 (6,262). R1's temperature coefficient is now +0.5e-3/K instead of -2.5e-3/K, so the
+bias current spreads less over temperature. The start-up still injects only once after power-up; a bias knocked to
+zero current later would stay there, which no run has shown since.
+
 **bias: HVNTM spacing between NMOS guard rings.** Two NMOS rings sharing one bar left their HVNTM implants
 0.66 um apart (hvntm.2 wants 0.7). Fix: the NMOS rings stand 0.41 um apart with tap between them.
 
@@ -548,21 +569,20 @@ catches it.
 
 ## Open
 
-**Crossings.** Each leaf's own bench at the five crossings of doc/crossings.md (`make crossings` on commit
-889b6f7) misses these of its own limits:
+**Crossings.** Each leaf's own bench at the five crossings of doc/crossings.md (`make crossings`, on the commit
+that it names) misses these of its own limits, each after three attempts in the notes above:
 
-| block | miss | crossing | reason |
+| block | miss | crossings | attempts and reason |
 |---|---|---|---|
-| comparator | hysteresis 2.79 mV, 6.44 and 7.14 mV (window 3-6) | ff_cold; ss_hot, ff_rc_high | the hysteresis is the remainder of a 1.19 load ratio after channel-length modulation; a switched current set it within the window but not within the drawn delay (see Leaves) |
-| comparator | supply 1.05-1.55 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of the bias current, which spans 70-213 nA over the corners; five units met it on the schematic, but drawn the delay reached 262 ns at ss_cold |
-| one-shot | on-time -29% to +32%, first peak 217 mA | the R and C crossings | on-time is R1 x C1 by design; after the mirror and idle fixes (by hand) -29% to +38%, first peak 223 mA, a trim of K would be needed (one-shot notes) |
-| power stage | idle 156 and 59 nA (limit 20) | ff at 85 C | the HS switch's own channel current at Vgs 0 (147 of 156 nA); no length meets it at 1 Ohm; a gate 0.2 V below SW in idle or a PMOS high side would (above) |
-| sequencer | packet starts missed by the bench | ff_cold, ff_rc_high | the bench's fixed swh window and its stand-in ton, which falls with hs_on, not the circuit |
+| comparator | hysteresis 2.79 mV at ff -20 C, 6.44 and 7.14 mV at 85 C (window 3-6) | ff_cold; ss_hot, ff_rc_high | the remainder of a 1.19 load ratio after channel-length modulation; loads at L 3 met the window at 229/336 ns at tt (limit 200); a switched hysteresis current met it on the schematic, and drawn with five tail units the delay reached 262 ns at ss_cold |
+| comparator | supply 1.05-1.55 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of a bias current that spans 70-213 nA over the corners; five units met it on the schematic but not the drawn delay (above) |
+| one-shot | on-time -29% to +38% of its target, first peak 223 mA (limit 200) | ss_rc_low, ff_rc_high | K is R1 x C1, whose kit corners span 0.757-1.274; n+ diffusion with the MIM would still span 0.80-1.23, the 5 V gate oxide has no corner in the kit and is nonlinear over the ramp, and a ratio cannot give the absolute time that L x Ipk needs; a trim of K at test would need a port |
+| power stage | idle 156 and 62 nA (limit 20) | ff_rc_high, ff_hot_low_vin | the HS switch's own channel current at Vgs 0; a longer HS, a gate below SW in idle (ideal source only) and a PMOS high side (against the specified bootstrapped NMOS) are above |
 
-The ZCD met its bench at every crossing once its enable switches were lengthened, and the divider once its
-units were lengthened (above). The one-shot's on-time at 4.5 V and its idle current were mended since that run
-(one-shot notes), and its bench now misses only at ss_rc_low and ff_rc_high. All these stay listed in
-signoff/pending.
+The sequencer (its bench mended), the divider (longer units), the ZCD (its bias) and the power stage's on-resistance
+at ss, 85 C (a wider HS) now meet their benches at every crossing, and the one-shot's on-time at 4.5 V and its idle
+current were mended (notes above). The four misses in the table stay listed in signoff/pending. None of them is a row
+of the specification: each is a leaf's own budget, which the plan states at tt and 27 C.
 
 **The divider in res_xhigh_po.** See the divider notes above; listed in signoff/pending.
 
