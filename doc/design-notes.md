@@ -536,8 +536,9 @@ switching edge can reach it; and the start-up, whose capacitor charged at power-
 in res_high_po (a linear model), 44 series segments of 42.4 um at W 0.69, 902 kOhm at tt as before. The quiescent
 current at tt is 2.516 uA (2.515), the regulate run at tt meets every row at 2.5, 3.3 and 4.5 V, and
 `signoff run signoff/bias.toml` gives zero DRC errors, an LVS match and at least 73.9 nA 50 us after the VIN ramps
-(70.3 before), on 10,740 um2 (6,262). R1's temperature coefficient is now +0.5e-3/K instead of -2.5e-3/K, so the
-bias current spreads less over temperature. The start-up still injects only once after power-up; a bias knocked to
+(70.3 before), on 10,740 um2 (6,262). At the corner crossings the bias current moved by at most 3% (89.3 nA at
+ff, -20 C against 86.6, and 118.6 at ss, 85 C against 117.5; doc/crossings.md against the run on commit 889b6f7).
+The start-up still injects only once after power-up; a bias knocked to
 zero current later would stay there, which no run has shown since.
 
 **bias: HVNTM spacing between NMOS guard rings.** Two NMOS rings sharing one bar left their HVNTM implants
@@ -574,10 +575,10 @@ that it names) misses these of its own limits, each after three attempts in the 
 
 | block | miss | crossings | attempts and reason |
 |---|---|---|---|
-| comparator | hysteresis 2.79 mV at ff -20 C, 6.44 and 7.14 mV at 85 C (window 3-6) | ff_cold; ss_hot, ff_rc_high | the remainder of a 1.19 load ratio after channel-length modulation; loads at L 3 met the window at 229/336 ns at tt (limit 200); a switched hysteresis current met it on the schematic, and drawn with five tail units the delay reached 262 ns at ss_cold |
-| comparator | supply 1.05-1.55 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of a bias current that spans 70-213 nA over the corners; five units met it on the schematic but not the drawn delay (above) |
+| comparator | hysteresis 2.86 mV at ff -20 C, 6.44 and 7.10 mV at 85 C (window 3-6) | ff_cold; ss_hot, ff_rc_high | the remainder of a 1.19 load ratio after channel-length modulation; loads at L 3 met the window at 229/336 ns at tt (limit 200); a switched hysteresis current met it on the schematic, and drawn with five tail units the delay reached 262 ns at ss_cold |
+| comparator | supply 1.06-1.53 uA (limit 1.0) | ss_hot, ff_hot_low_vin, ff_rc_high | nine tail units of a bias current that spans 70-213 nA over the corners; five units met it on the schematic but not the drawn delay (above) |
 | one-shot | on-time -29% to +38% of its target, first peak 223 mA (limit 200) | ss_rc_low, ff_rc_high | K is R1 x C1, whose kit corners span 0.757-1.274; n+ diffusion with the MIM would still span 0.80-1.23, the 5 V gate oxide has no corner in the kit and is nonlinear over the ramp, and a ratio cannot give the absolute time that L x Ipk needs; a trim of K at test would need a port |
-| power stage | idle 156 and 62 nA (limit 20) | ff_rc_high, ff_hot_low_vin | the HS switch's own channel current at Vgs 0; a longer HS, a gate below SW in idle (ideal source only) and a PMOS high side (against the specified bootstrapped NMOS) are above |
+| power stage | idle 164 and 62 nA (limit 20) | ff_rc_high, ff_hot_low_vin | the HS switch's own channel current at Vgs 0; a longer HS, a gate below SW in idle (ideal source only) and a PMOS high side (against the specified bootstrapped NMOS) are above |
 
 The sequencer (its bench mended), the divider (longer units), the ZCD (its bias) and the power stage's on-resistance
 at ss, 85 C (a wider HS) now meet their benches at every crossing, and the one-shot's on-time at 4.5 V and its idle
