@@ -11,7 +11,7 @@ Celhys step: load step 0.1 to 5 mA with 100 ns edges at VIN {vdd}, code 16, from
 * comparator's delay, before the next packet answers.
 * dip_mv is the deepest fall of VOUT below its value at the step's start (the start of the 100 ns edge), over
 * a fixed window of 60 us after it, which holds the fall, the answering packets, the recovery and, at every
-* corner, the next crossing's minimum too (the run ends at 80 us, so a step later than 20 us fails the window).
+* corner, the next crossing's minimum too (the run ends at 100 us, so a step later than 40 us fails the window).
 * Also printed: t_step_us (the step's start), vout_step_v (VOUT there), t_min_us (time of the minimum after
 * the step's start), vout_end_v (VOUT at the window's end), packets (HS turn-ons inside the window).
 .include build/models_tt.spice
@@ -90,7 +90,7 @@ bload VOUT 0 i = {ilo} + {ihi - ilo}*v(trig)
 .control
 set num_threads=1
 save VOUT trig i(lind) xdut.hs_on xdut.cmpd xdut.pre xdut.boot xdut.sw_i
-tran 1n 80u 0 20n
+tran 1n 100u 0 20n
 meas tran tstep when v(trig)=0.001 rise=1
 let tw = tstep + 60u
 meas tran vstep find v(VOUT) at=tstep

@@ -53,13 +53,14 @@ CORNERS = {              # process section, res/cap corner, default temperature 
 }
 FSM_NAMES = [f"fsm_pin{k}" for k in range(5)] + ["fsm_done", "fsm_dec2", "fsm_dec1", "fsm_dec0", "fsm_fb"]
 # the tran deck's schedule, s (a 1 MHz clock; the logic takes 5 x (8 + 22) clocks from start)
-T_RESET = 3.1e-6         # reset released
-T_START = 4.1e-6         # start high for 2 us
-T_MEAS = 160e-6          # pins and read-outs sampled
-T_STOP = 161e-6
+T_RESET = 23.1e-6        # reset released
+T_START = 24.1e-6        # start high for 2 us
+T_MEAS = 180e-6          # pins and read-outs sampled
+T_STOP = 181e-6
 # Both decks start the bias from an empty start-up capacitor, and `armed` stays clear until `ready` rises: 1.1 us
-# after the start at ff_hot but 6.3 to 10.6 us at ss_cold. The macro must be armed from T_ARMED in both decks.
-T_ARMED = 20e-6
+# after the start at ff_hot, 6.3 to 10.6 us at ss_cold, and 26.5 us on one mismatch sample there, so the tester
+# waits 40 us. The macro must be armed from T_ARMED in both decks.
+T_ARMED = 40e-6
 ARMED_MIN = 0.5          # of VIN: `armed` dips to 0.85 VIN for under 1 ns as the TRIM receivers switch
 # the sweep deck's schedule, s and V
 T_CODES = T_ARMED        # code 0 from the start; code k from T_CODES + k * T_STEP; FB read T_SAMPLE before each end

@@ -99,7 +99,7 @@ quit
 *@@ end
 
 *@@ sweep
-* trim.py's waveforms: from 20 us, once `ready` has risen and the macro is armed again, code 0..31 for 8 us each
+* trim.py's waveforms: from 40 us, once `ready` has risen and the macro is armed again, code 0..31 for 8 us each
 * with VOUT at 1.800 V and TEST high (FB sampled near the end of each step); VOUT up to 1.850 V at code 16, FB with
 * TEST high, then low (packets stay off: VOUT is above every trip);
 * then TEST high while the tester steps VOUT to 1.890 V and ramps it down at 0.5 mV/us: the falling trip,
