@@ -4,7 +4,7 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
-Statuses are from `.ci/run` on a clean clone of commit 009663a (2026-12-24), whose figures are in
+Statuses are from `.ci/run` on a clean clone of commit af1ce5a (2026-12-24), whose figures are in
 doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
 one bench at one corner.
 
@@ -41,15 +41,16 @@ one bench at one corner.
      - process
      - Anti-ring switch in idle; settled starts; a fixed count of crossings; KLU in the trim and start-up decks.
      - .ci/run prints its wall time
-     - open: .ci/run takes 40 minutes against the 30 aimed at (wall time in doc/design-notes.md)
+     - open: .ci/run takes 54 minutes with the drawn core against the 30 aimed at (wall time in doc/design-notes.md)
    * - R5
      - The floating HS latch wakes on at power-up and turns the HS on in reset or in precharge.
      - serious
      - Reset-dominant latch with a BOOT-SW UVLO clamp; HS held in reset while ``ready`` is low.
      - startup bench presets the latch on with C_boot empty
-     - open: the startup rows are met with the latch woken on, but in the start-up runs the HS latch also sets with
-       hs_on low as a packet ends, and the next precharge turns the LS on against the HS (VIN-pin peak 1133 mA at
-       tt in the CI run on commit 009663a, 413-815 mA on commit bbfe401; design notes); listed
+     - fixed: the startup rows are met with the latch woken on; the power stage reads the HS gate (``hon``), which
+       resets a latch set with no request and holds off the precharge, so the VIN-pin peak at start-up is 138-274 mA
+       (row vin_pin_startup, every corner; 1133 mA on commit 009663a); benches/blocks/powerstage_runt.sp forces
+       the fault
    * - R6
      - TEST and TRIM come from logic powered by the rising rail: TEST=1 locks start-up, code 31 overshoots.
      - serious
@@ -61,7 +62,7 @@ one bench at one corner.
      - serious
      - NMOS pull-down receivers with 50 nA loads and a Schmitt trigger, pins pulled down.
      - trim rows at every corner; quiescent
-     - met: the trim reads TEST and TRIM at every corner; quiescent 2.65 uA at code 16
+     - met: the trim reads TEST and TRIM at every corner; quiescent 2.52 uA at code 16
    * - R8
      - HS and LS overlap at ss_cold because the dead time sits upstream of unequal paths.
      - serious
@@ -110,13 +111,13 @@ one bench at one corner.
      - reverse_current rows and node rows of every closed-loop bench; precharges printed; the sequencer's leaf
        bench and benches/blocks/powerstage_runt.sp
      - fixed: reverse_current met in regulate, step, startup, collapse and trimmed at every corner and sample
-       (-28.6 mA at worst in the trimmed runs, ss_cold, 4.5 V, sample 3); BOOT at most 9.91 V
+       (-19.9 mA at worst, regulate at ss_cold); BOOT at most 9.82 V
    * - P2
      - The one-shot trips on a PMOS threshold, so the peak current runs 63-66 mA at ff_hot and 90-125 mA at ss_cold.
      - margin
      - An NMOS comparator against VREF ends the ramp; only R1 x C1 sets K.
      - packet_peak, oneshot_first_packet
-     - fixed: packet_peak 80-114 mA over every corner and VIN; oneshot_first_packet within 1%
+     - fixed: packet_peak 77-111 mA over every corner and VIN; oneshot_first_packet within 0.5%
    * - P3
      - ``ready`` rises with no bias current when the start-up is dead.
      - serious
@@ -128,15 +129,15 @@ one bench at one corner.
      - margin
      - The VOUT detector is a five-transistor amplifier on one bias unit instead of a second comparator.
      - quiescent
-     - fixed: quiescent 2.65 uA at tt
+     - fixed: quiescent 2.52 uA at tt
    * - P5
      - CI took 62 minutes against the 30 aimed at.
      - process
      - KLU in the trim and start-up decks; trtol kept at 7 in the start-up and collapse decks and 40 ns steps at
        most in the regulate deck, each compared with tighter runs (design notes, Step control against run time).
      - .ci/run wall time
-     - open: 40 min 06 s on a clean clone of commit 009663a (116 min 49 s on commit e8ff39b, whose trimmed run
-       at tt, 2.5 V, sample 5 locked up and held a core for 45 minutes); still over the 30 aimed at
+     - open: 54 min 24 s on a clean clone of commit af1ce5a, with the drawn core (40 min 06 s on the schematic
+       core, commit 009663a); still over the 30 aimed at
    * - P6
      - The divider is in res_high_po, not the specification's res_xhigh_po.
      - departure

@@ -39,51 +39,52 @@ cold-starts from VIN alone, with an on-chip bootstrapped NMOS high side.
 ```
 
 The seven leaves are xschem schematics in xschem/ (bias, comparator, divider, oneshot, zcd, powerstage,
-sequencer); the top level is hand-written SPICE, spice/celhys.spice, with estimated metal resistance on the power
-nets and estimated wire capacitance on the small nets. The trim logic is rtl/trim_fsm.sv, run inside ngspice
+sequencer); the comparator, divider and bias are also drawn (layout/, Magic Tcl), and the whole circuit runs on
+their extracted netlists. The top level is hand-written SPICE, spice/celhys.spice, with estimated metal
+resistance on the power nets and estimated wire capacitance on the nets between blocks. The trim logic is rtl/trim_fsm.sv, run inside ngspice
 through d_cosim. Design notes, with each design failure met and its fix, are in doc/design-notes.md; the design
 review's findings and where they stand are in doc/design_review.rst.
 
 ## Results
 
-Figures on the schematic netlists (the seven xschem leaves, spice/celhys.spice with estimated metal and wire
-loads), from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 009663a (2026-12-24,
-40 min 06 s for the whole of `.ci/run`). Every value of that run is in doc/corners.md, generated from its
-spec/values.csv by benches/record.py. The run ended SIGNOFF OPEN: every row that has a circuit is met at every
-corner and sample, and what failed (the six rows of the model, the trim logic's own benches and its flow) is in
-signoff/pending. The drawn comparator, divider and bias are judged on their extracted netlists in their own
-configurations (below); the whole circuit does not use them yet.
+Figures from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit af1ce5a (2026-12-24,
+54 min 24 s for the whole of `.ci/run`). The comparator, divider and bias run from their extracted netlists
+(capacitance only); the one-shot, ZCD, power stage and sequencer from their schematics, with spice/celhys.spice's
+estimated metal and wire loads. Every value of that run is in doc/corners.md, generated from its spec/values.csv by
+benches/record.py. The run ended SIGNOFF OPEN: every row that has a circuit is met at every corner and sample, and
+what failed (the six rows of the model, the trim logic's own benches and its flow) is in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8016 | 1.8039 | 1.8023 |
-| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7994-1.8019 | 1.7998-1.8074 | 1.7971-1.7973 |
-| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7917-1.8157 | 1.7920-1.8162 | 1.7916-1.8113 |
-| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 21.2 | 29.2 | 18.1 |
-| efficiency, 1 mA, 3.3 V | >= 75% | 90.9 | 90.3 | 91.4 |
-| quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.69 | - | - |
-| dip, 0.1 to 5 mA | <= 80 mV | 20.0 | 19.9 | 12.8 |
-| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.013% / 1.809 V | 0.009% / 1.811 V | 0.014% / 1.811 V |
-| boot_node_rating (BOOT) | <= 10.5 V | 9.72 | 9.83 | 9.56 |
+| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8050 | 1.8050 | 1.8034 |
+| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7994-1.8020 | 1.7973-1.8077 | 1.7979-1.7986 |
+| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7915-1.8045 | 1.7926-1.8112 | 1.7939-1.8004 |
+| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 25.9 | 31.5 | 19.3 |
+| efficiency, 1 mA, 3.3 V | >= 75% | 90.7 | 90.0 | 91.4 |
+| quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.52 | - | - |
+| dip, 0.1 to 5 mA | <= 80 mV | 9.8 | 11.1 | 17.0 |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.19% / 1.808 V | 0.009% / 1.814 V | 0.054% / 1.813 V |
+| boot_node_rating (BOOT) | <= 10.5 V | 9.72 | 9.82 | 9.57 |
 | trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | 1 / 5 | 0 / 5 | 1 / 5 |
-| packet_peak (project row) | 75-125 mA | 92-101 | 104-106 | 75-83 |
-| restart_after_collapse (project row) | 1.773-1.827 V | 1.8016 | 1.8032 | 1.8040 |
+| packet_peak (project row) | 75-125 mA | 100-106 | 107-111 | 77-86 |
+| vin_pin_startup (project row), VIN-pin peak at start-up | <= 300 mA | 175 | 274 | 138 |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8017 | 1.8226 | 1.8056 |
 
-The start-up and collapse decks run at ngspice's default charge tolerance, at which a latch can change state inside
-one time step (doc/design-notes.md, "Latches that change state inside one time step"), and the start-up run at tt
-draws 1133 mA into the VIN pin for a few ns where the HS latch set with no request and a precharge turned the LS
-on against it; both are listed in signoff/pending.
+At start-up the VIN pin peaks at 138-274 mA (row vin_pin_startup): the power stage reads the HS gate itself, so
+no precharge can overlap an HS that is on (doc/design-notes.md). The leaf benches at
+the corner crossings are in doc/crossings.md; four leaf budgets missed there, none of them a row of the
+specification, are listed in signoff/pending with three attempts each.
 
 ## Drawn blocks
 
 | block | area | DRC | LVS | its row on the extracted netlist |
 |---|---|---|---|---|
-| comparator | 688 um2 | 0 errors | match | delay at 10 mV overdrive, falling / rising: 134.6 / 164.6 ns at tt, 148.5 / 175.9 ns at ss_cold, 92.5 / 116.6 ns at ff_hot, limit 200 ns: met |
-| divider | 10948 um2 | 0 errors | match | FB ratio at code 16 within 0.1% of 2/3: met |
-| bias | 6262 um2 | 0 errors | match | current 50 us after a 10 us and a 1 ms VIN ramp, at least 20 nA: met |
+| comparator | 688 um2 | 0 errors | match | delay at 10 mV overdrive, falling / rising: 132.5 / 161.8 ns at tt, 138.6 / 164.5 ns at ss_cold, 94.5 / 120.4 ns at ff_hot, limit 200 ns: met |
+| divider | 12489 um2 | 0 errors | match | FB ratio at code 16 within 0.1% of 2/3: met |
+| bias | 10740 um2 | 0 errors | match | current 50 us after a 10 us and a 1 ms VIN ramp, at least 20 nA: met (73.9 nA at worst) |
 
-From `signoff run signoff/BLOCK.toml` in the same `.ci/run` on commit 009663a. Pictures (`make layout`): doc/comparator-layout.png,
-doc/divider-layout.png, doc/bias-layout.png.
+From `signoff run signoff/BLOCK.toml` in the same `.ci/run` on commit af1ce5a. Pictures (`make layout`):
+doc/comparator-layout.png, doc/divider-layout.png, doc/bias-layout.png.
 
 ## Use
 

@@ -539,7 +539,7 @@ current at tt is 2.516 uA (2.515), the regulate run at tt meets every row at 2.5
 (70.3 before), on 10,740 um2 (6,262). At the corner crossings the bias current moved by at most 3% (89.3 nA at
 ff, -20 C against 86.6, and 118.6 at ss, 85 C against 117.5; doc/crossings.md against the run on commit 889b6f7).
 The start-up still injects only once after power-up; a bias knocked to
-zero current later would stay there, which no run has shown since.
+zero current later would stay there, which the CI run on commit af1ce5a did not show.
 
 **A tester that started before `ready`, and a step after the window.** The CI run on commit 0cf9f79 ended SIGNOFF
 FAIL on two runs. In the trimmed run at ss_cold, 2.5 V, mismatch sample 5, the trim deck's bias started from an
@@ -548,7 +548,7 @@ on the difference of two small mirrored currents (0.4 unit of nb against 1/4 uni
 left little of it; `armed` followed, after the 20 us from which the trim deck requires it. The trim logic's schedule
 now starts 20 us later (reset released at 23.1 us, `armed` required from 40 us, read-outs at 180 us), as a tester
 waits for start-up; in the trim bench at ss_cold (VIN 2.5 V) the same sample then keeps `armed` at 2.32 V or more
-from 40 us (`signoff sim ... trim --corner ss_cold`, by hand), and the trimmed runs are left to the CI run below.
+from 40 us (`signoff sim ... trim --corner ss_cold`, by hand), and the CI run on commit af1ce5a met every trimmed row.
 A `ready` detector with more margin against mismatch would shorten that wait; it was not redesigned. In the step
 run at ss_cold the first crossing came at 18.6 us, so the step fell at 21.65 us and its 60 us window ran past the
 80 us run; the run is now 100 us long. The dip there is 11.1 mV (`signoff sim ... step --corner ss_cold`).
@@ -615,7 +615,8 @@ times faster was not analysed. On commit 009663a, with chgtol 1e-15 in the regul
 comparator's clamps, `.ci/run` on a clean clone took 40 min 06 s. On commit b8e30f3, the first with the drawn core in the whole circuit,
 it took 76 min 42 s with three other simulations on the machine for most of it, and on commit 0cf9f79 45 min 35 s on
 an otherwise idle machine. Both ended SIGNOFF FAIL on cases described below (R1 on a false branch; a late `ready`
-and a late step).
+and a late step). With those mended, on commit af1ce5a it took 54 min 24 s on an otherwise idle machine and ended
+SIGNOFF OPEN with only the six rows of the parts not built yet open.
 
 **A packet loop that locked up after a precharge (trimmed, tt, VIN 2.5 V, mismatch sample 5).** The CI run on
 commit e8ff39b stopped this run at 45 minutes. Rerun with signoff's ngspice start-up file, at 269.13 us a
