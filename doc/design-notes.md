@@ -550,8 +550,14 @@ now starts 20 us later (reset released at 23.1 us, `armed` required from 40 us, 
 waits for start-up; in the trim bench at ss_cold (VIN 2.5 V) the same sample then keeps `armed` at 2.32 V or more
 from 40 us (`signoff sim ... trim --corner ss_cold`, by hand), and the CI run on commit af1ce5a met every trimmed row.
 A `ready` detector with more margin against mismatch would shorten that wait; it was not redesigned. In the step
-run at ss_cold the first crossing came at 18.6 us, so the step fell at 21.65 us and its 60 us window ran past the
-80 us run; the run is now 100 us long. The dip there is 11.1 mV (`signoff sim ... step --corner ss_cold`).
+run at ss_cold (VIN 2.5 V) the step fell at 21.65 us and its 60 us window ran past the 80 us run; the run is now
+100 us long. The dip there is 11.1 mV (`signoff sim ... step --corner ss_cold`). The waveforms of that deck, at
+2.5 V and at 4.5 V by hand, show why the step came late: the deck starts the bias from an empty start-up capacitor,
+`ready` rose only at 15.45 us (2.5 V) and 23.18 us (4.5 V), no packet ran before it, and VOUT sank from 1.800 to
+1.782 and 1.773 V first. The bias leaf alone (schematic, ss, -20 C, 3.3 V) raises `ready` at 5.3 us with either R1,
+so the drawn bias with its longer res_high_po R1 is the likely cause; this was not traced further. After the step
+both runs recover with one precharge a crossing, no HS and LS overlap, and an inductor current of -14.1 and
+-23.0 mA at worst.
 
 **bias: HVNTM spacing between NMOS guard rings.** Two NMOS rings sharing one bar left their HVNTM implants
 0.66 um apart (hvntm.2 wants 0.7). Fix: the NMOS rings stand 0.41 um apart with tap between them.
