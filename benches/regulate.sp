@@ -84,8 +84,21 @@ iload VOUT 0 {iload}
 .control
 set num_threads=1
 save cnt5 VOUT VIN SW i(vmeas) i(lind) xdut.cmpd xdut.hs_on xdut.ls_on xdut.pre xdut.boot xdut.sw_i xdut.xps.hg xdut.xps.lsg xdut.zcd_en
+* the gate and source of every power-stage transistor, for benches/vgs_max.py
+save xdut.ar_on xdut.boot xdut.hs_on xdut.ls_on xdut.pre xdut.sw_i xdut.vin_p xdut.vout_s xdut.xps.ar_i
+save xdut.xps.ar_onb xdut.xps.arg xdut.xps.gref xdut.xps.h1 xdut.xps.h2 xdut.xps.hg xdut.xps.hgb0 xdut.xps.hgl
+save xdut.xps.hk xdut.xps.hon xdut.xps.hon_b xdut.xps.honb xdut.xps.hs_onb xdut.xps.hs_onb_d xdut.xps.hs_ond
+save xdut.xps.hs_oni xdut.xps.hsq xdut.xps.hsqb xdut.xps.ls_a xdut.xps.ls_ad xdut.xps.ls_onb xdut.xps.ls_r
+save xdut.xps.lsd xdut.xps.lsg xdut.xps.lsg_lo xdut.xps.lsg_lod xdut.xps.lsreq_b xdut.xps.mag_x xdut.xps.mag_y
+save xdut.xps.mdh_x xdut.xps.mdl_x xdut.xps.mdr_x xdut.xps.mds_x xdut.xps.mhg_x xdut.xps.mid xdut.xps.mlr_x
+save xdut.xps.mlr_y xdut.xps.mpb xdut.xps.mpg xdut.xps.mpg_x xdut.xps.mrp_x xdut.xps.mrp_y xdut.xps.msp_x
+save xdut.xps.msr_x xdut.xps.msr_y xdut.xps.msw_x xdut.xps.ok xdut.xps.pi_x xdut.xps.pi_y xdut.xps.pre_i
+save xdut.xps.preb xdut.xps.r4x xdut.xps.rg xdut.xps.rp xdut.xps.rx xdut.xps.rxb xdut.xps.ry xdut.xps.sd_y
+save xdut.xps.sp xdut.xps.sr_b xdut.xps.sr_d xdut.xps.st_b xdut.xps.st_x xdut.xps.sw_x xdut.xps.swb xdut.xps.u1
+save xdut.xps.u2 xdut.xps.uv xdut.xps.z
 stop when v(cnt5) > 0.5
 tran 1n $&tstop 0 40n
+write vgs.raw
 let vthr = vdd/2
 meas tran t1 when v(xdut.cmpd)=vthr rise=2
 meas tran t2 when v(xdut.cmpd)=vthr rise=5

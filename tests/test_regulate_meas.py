@@ -74,7 +74,7 @@ def run(deck_text):
     with tempfile.TemporaryDirectory() as d:
         deck = Path(d) / "t.sp"
         deck.write_text(deck_text)
-        out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+        out = subprocess.run(["ngspice", "-b", str(deck)], cwd=d, capture_output=True, text=True, timeout=300)
     figures = {}
     for line in out.stdout.splitlines():
         m = FIGURE.match(line)
