@@ -3,7 +3,8 @@ Celhys design review
 
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
-plan, C1-C4 from the second reading of the plan, and P1-P9 from the review of the first landing on transistors.
+plan, C1-C4 from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and G1 from a check of the power stage's gate
+voltages.
 Statuses are from `.ci/run` on a clean clone of commit af1ce5a (2026-12-24), whose figures are in
 doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
 one bench at one corner.
@@ -167,3 +168,9 @@ one bench at one corner.
      - benches/blocks/comparator_noise.sp (design notes)
      - estimate in the design notes (rerun on commit 8ef51ac, after the comparator's clamps): 0.08-0.09 code rms
        integrated to 3 MHz, the comparator's noise bandwidth, at every corner
+   * - G1
+     - Power-stage gates over 5.5 V from their source at VIN 4.5 V.
+     - serious
+     - Gate-grounded NMOS clamp on SW; junction clamps on the HS latch nodes.
+     - device_gate_rating
+     - met: 5.30 V at worst (ss_cold, 4.5 V)

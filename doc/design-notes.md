@@ -251,6 +251,37 @@ gives 9,733 um of PMOS for 1 Ohm at 2.5 V of drive, which leaks 7.1 nA at 2.5 V 
 ff_rc_high crossings). It has 2.4 times the gate area and no bootstrap, and the converter is specified with a
 bootstrapped NMOS high side, so we keep the NMOS. The item stays open with these three attempts.
 
+**powerstage: gate to source above 5.5 V at VIN 4.5 V.** The regulate deck at VIN 4.5 V put 5.66 V (tt) and 5.77 V
+(ss_cold) between gate and source of Mhold, Msd and Mrp_off, and 5.59 and 5.66 V between BOOT and hsqb, the gate of
+Mq1p, Mu1 and Mr4q, against a rating of 5.5 V (by hand, the regulate deck of commit c1d1165 with every power-stage
+net saved, its first 60-100 us). Causes: in the dead time after each HS turn-off the inductor's ~100 mA ran in the
+LS body diode alone, which holds SW at -0.89 V (tt) and -0.96 V (ss, -20 C) at 100 mA and undershoots to -1.18 and
+-1.29 V, while those three gates sit at VIN; and after a precharge that leaves a negative inductor current SW sits
+a diode above VIN when the set pulse comes, so Mset (about 1 mA) took hsqb 1.1 V below SW through the 0.29 um2
+drain junction of Mq2n. The rating rows read BOOT, SW and BOOT - SW only. Fix: Mcl, a gate-grounded NMOS of ten
+1000 um fingers at L 1 held off, whose 2900 um2 of drain junction take the dead-time current beside the LS (-0.72 V
+at 100 mA at tt, -0.77 V at ss, -20 C, for both together, DC), so SW turns at about -0.8 V; at L 0.5 it clamps the
+same and leaks 257 nA from SW at ff, 85 C, 1.8 V against 60 nA at L 1; and Mcq, Mcqb, W 100 NMOS held off (gate,
+source and body on SW), whose 29 um2 drain junctions hold hsq and hsqb within about 0.75 V of SW. Tried first: a
+pw2nd_11v0 diode of 100 x 100 um from GND to SW clamps a little harder (-0.68 and -0.72 V), but with it the
+regulate deck stops on "timestep too small" at tt and ff_hot, 4.5 V with reltol 1e-4, and stalls at ss_cold, 2.5 V
+with chgtol 1e-16, both at an LS turn-off on a zero crossing as SW falls through -0.15 V (without it, or with the
+NMOS, the same runs go on); a pd2nw_11v0 diode of that area holds SW only at -0.94 V (its n is 1.36); and a kit
+diode on a latch node made the deck 5 to 35 times slower (10 us at tt in 43 to 320 s against 9 s). The regulate
+deck writes the gate and source nets of the power stage's 151 transistors, and benches/vgs_max.py prints the
+largest gate-to-source voltage and its device (row device_gate_rating). `signoff sim signoff/celhys.toml regulate`
+at every corner, VIN 2.5 and 4.5 V, on commit 15a107a: 3.24 / 3.30 / 3.15 V at 2.5 V and 5.25 / 5.30 / 5.15 V at
+4.5 V (tt / ss_cold / ff_hot; at 4.5 V XMhold, gate at VIN and SW 0.8 V below ground), every other regulate row met
+with whole packet and precharge counts. With chgtol 1e-16 and 20 ns steps (by hand, on commit 38675c1, the clamp at
+L 0.5) the figure is 5.227 against 5.227 V at tt, 4.5 V, 5.307 against 5.300 V at ss_cold, 4.5 V and 3.300 against
+3.299 V at ss_cold, 2.5 V, with whole counts; at CI's tolerances that commit counted 2.33 and 1.33 packets a
+crossing at tt and ss_cold, 4.5 V, read as waveforms: at tt a packet ended at 354 ns (394 elsewhere) and hs_on then
+stayed high 1.85 us before a third packet, and at ss_cold a crossing took two packets (ripple 21.7 mV against 10.9
+in the tighter run), the latch events of solver_latch_flips, with the same vgs_max. The power stage's leaf bench at
+ff_rc_high (by hand, commit 15a107a) draws the same idle current from VIN, 163.7 nA, with a dead time of 11.4 ns
+(11.1); the quiescent row at tt gives 2.520 uA (2.516; `signoff sim`, commit 38675c1). The tighter run was not
+repeated at L 1.
+
 ## Whole circuit
 
 **sequencer: a leaf bench that missed its own packets.** At ff, -20 C and at ff, 85 C with res and cap high the
