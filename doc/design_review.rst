@@ -3,11 +3,10 @@ Celhys design review
 
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
-plan, C1-C4 from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and G1 from a check of the power stage's gate
-voltages.
-Statuses are from `.ci/run` on a clean clone of commit af1ce5a (2026-12-24), whose figures are in
-doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs
-one bench at one corner.
+plan, C1-C4 from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and
+G1 from a check of the power stage's gate voltages. Statuses are from `.ci/run` on a clean clone of commit af1ce5a
+(2026-12-24), and G1's from the one on commit 15a107a (2026-12-25), whose figures are in doc/corners.md;
+`signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -173,4 +172,4 @@ one bench at one corner.
      - serious
      - Gate-grounded NMOS clamp on SW; junction clamps on the HS latch nodes.
      - device_gate_rating
-     - met: 5.30 V at worst (ss_cold, 4.5 V)
+     - met: 5.30 V at worst (ss_cold, 4.5 V; XMhold)

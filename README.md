@@ -47,8 +47,8 @@ review's findings and where they stand are in doc/design_review.rst.
 
 ## Results
 
-Figures from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit af1ce5a (2026-12-24,
-54 min 24 s for the whole of `.ci/run`). The comparator, divider and bias run from their extracted netlists
+Figures from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 15a107a (2026-12-25,
+46 min 03 s for the whole of `.ci/run`). The comparator, divider and bias run from their extracted netlists
 (capacitance only); the one-shot, ZCD, power stage and sequencer from their schematics, with spice/celhys.spice's
 estimated metal and wire loads. Every value of that run is in doc/corners.md, generated from its spec/values.csv by
 benches/record.py. The run ended SIGNOFF OPEN: every row that has a circuit is met at every corner and sample, and
@@ -57,20 +57,21 @@ what failed (the six rows of the model, the trim logic's own benches and its flo
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8050 | 1.8050 | 1.8034 |
-| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7994-1.8020 | 1.7973-1.8077 | 1.7979-1.7986 |
-| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7915-1.8045 | 1.7926-1.8112 | 1.7939-1.8004 |
-| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 25.9 | 31.5 | 19.3 |
-| efficiency, 1 mA, 3.3 V | >= 75% | 90.7 | 90.0 | 91.4 |
+| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7998-1.8020 | 1.7972-1.8076 | 1.7978-1.7983 |
+| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7915-1.8044 | 1.7929-1.8110 | 1.7938-1.8000 |
+| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 21.9 | 31.4 | 19.2 |
+| efficiency, 1 mA, 3.3 V | >= 75% | 90.8 | 90.1 | 91.6 |
 | quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.52 | - | - |
 | dip, 0.1 to 5 mA | <= 80 mV | 9.8 | 11.1 | 17.0 |
-| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.19% / 1.808 V | 0.009% / 1.814 V | 0.054% / 1.813 V |
-| boot_node_rating (BOOT) | <= 10.5 V | 9.72 | 9.82 | 9.57 |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.20% / 1.821 V | 0.024% / 1.827 V | 0.057% / 1.814 V |
+| boot_node_rating (BOOT) | <= 10.5 V | 9.69 | 9.79 | 9.53 |
+| device_gate_rating, largest gate to source in the power stage, 2.5 and 4.5 V | <= 5.5 V | 5.25 | 5.30 | 5.15 |
 | trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | 1 / 5 | 0 / 5 | 1 / 5 |
-| packet_peak (project row) | 75-125 mA | 100-106 | 107-111 | 77-86 |
-| vin_pin_startup (project row), VIN-pin peak at start-up | <= 300 mA | 175 | 274 | 138 |
-| restart_after_collapse (project row) | 1.773-1.827 V | 1.8017 | 1.8226 | 1.8056 |
+| packet_peak (project row) | 75-125 mA | 93-106 | 107-111 | 76-86 |
+| vin_pin_startup (project row), VIN-pin peak at start-up | <= 300 mA | 175 | 214 | 132 |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8013 | 1.8062 | 1.8047 |
 
-At start-up the VIN pin peaks at 138-274 mA (row vin_pin_startup): the power stage reads the HS gate itself, so
+At start-up the VIN pin peaks at 132-214 mA (row vin_pin_startup): the power stage reads the HS gate itself, so
 no precharge can overlap an HS that is on (doc/design-notes.md). The leaf benches at
 the corner crossings are in doc/crossings.md; four leaf budgets missed there, none of them a row of the
 specification, are listed in signoff/pending with three attempts each.

@@ -653,7 +653,9 @@ comparator's clamps, `.ci/run` on a clean clone took 40 min 06 s. On commit b8e3
 it took 76 min 42 s with three other simulations on the machine for most of it, and on commit 0cf9f79 45 min 35 s on
 an otherwise idle machine. Both ended SIGNOFF FAIL on cases described below (R1 on a false branch; a late `ready`
 and a late step). With those mended, on commit af1ce5a it took 54 min 24 s on an otherwise idle machine and ended
-SIGNOFF OPEN with only the six rows of the parts not built yet open.
+SIGNOFF OPEN with only the six rows of the parts not built yet open. On commit 15a107a (the power stage's SW and latch
+clamps, and the regulate deck writing 78 more vectors) it took 46 min 03 s, with one other simulation, niced, on
+the machine for its first 13 minutes, and ended the same way.
 
 **A packet loop that locked up after a precharge (trimmed, tt, VIN 2.5 V, mismatch sample 5).** The CI run on
 commit e8ff39b stopped this run at 45 minutes. Rerun with signoff's ngspice start-up file, at 269.13 us a
