@@ -280,7 +280,9 @@ stayed high 1.85 us before a third packet, and at ss_cold a crossing took two pa
 in the tighter run), the latch events of solver_latch_flips, with the same vgs_max. The power stage's leaf bench at
 ff_rc_high (by hand, commit 15a107a) draws the same idle current from VIN, 163.7 nA, with a dead time of 11.4 ns
 (11.1); the quiescent row at tt gives 2.520 uA (2.516; `signoff sim`, commit 38675c1). The tighter run was not
-repeated at L 1.
+repeated at L 1. In `.ci/run` on commit 15a107a every row with a circuit held; the start-up peak rose to 1.821 /
+1.827 / 1.814 V (1.808 / 1.814 / 1.813 V on commit af1ce5a, limit 1.89 V) and the VIN pin's start-up peak at
+ss_cold fell to 214 mA (274), which was not analysed.
 
 ## Whole circuit
 
