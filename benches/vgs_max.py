@@ -18,8 +18,9 @@ class Failure(Exception):
 
 
 def subckts(texts):
-    """Each .subckt of the netlists: name -> (ports, body lines), continuation lines joined, comments dropped."""
-    found = {}
+    """Each .subckt of the netlists: name -> (ports, body lines), and the top level under None, continuation lines
+    joined, comments dropped."""
+    found = {None: ([], [])}
     for text in texts:
         lines = []
         for line in text.splitlines():
@@ -40,34 +41,16 @@ def subckts(texts):
                 name = None
             elif name:
                 body.append(words)
+            elif key != ".ends":
+                found[None][1].append(words)
     return found
 
 
 def instance(cells, parent, child):
-    """The one instance of subckt `child` in `parent` (or in the top level when parent is None): name, nets."""
-    ports, body = cells[parent]
-    hits = [w for w in body if w[0][0] in "xX" and len(w) > 2 and w[-1].lower() == child]
+    """The one instance of subckt `child` in `parent` (None: the top level): its name and nets, in lower case."""
+    hits = [w for w in cells[parent][1] if w[0][0] in "xX" and len(w) > 2 and w[-1].lower() == child]
     if len(hits) != 1:
-        raise Failure(f"{len(hits)} instances of {child} in {parent}, not one")
-    return hits[0][0].lower(), hits[0][1:-1]
-
-
-def top_instance(deck_text, child):
-    hits = []
-    in_sub = 0
-    for line in deck_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            in_sub += 1
-        elif key == ".ends":
-            in_sub -= 1
-        elif in_sub == 0 and key[0] == "x" and words[-1].lower() == child:
-            hits.append(words)
-    if len(hits) != 1:
-        raise Failure(f"{len(hits)} top-level instances of {child} in the deck, not one")
+        raise Failure(f"{len(hits)} instances of {child} in {parent or 'the top level'}, not one")
     return hits[0][0].lower(), [n.lower() for n in hits[0][1:-1]]
 
 
@@ -77,7 +60,7 @@ def devices(deck_text, cell_texts, top="celhys", stage="powerstage"):
     for need in (top, stage):
         if need not in cells:
             raise Failure(f"no .subckt {need} in the netlists")
-    xtop, top_nets = top_instance(deck_text, top)
+    xtop, top_nets = instance(cells, None, top)
     xstage, stage_nets = instance(cells, top, stage)
     top_ports = [p.lower() for p in cells[top][0]]
     stage_ports = [p.lower() for p in cells[stage][0]]
