@@ -284,3 +284,44 @@ C {devices/lab_pin.sym} 1580 1600 0 0 {name=l911 lab=en}
 C {devices/lab_pin.sym} 1620 1630 0 1 {name=l912 lab=g}
 C {devices/lab_pin.sym} 1620 1600 0 1 {name=l913 lab=VOUT}
 T {M39: ties the replica gate to VOUT while en is low, for the same reason on M5} 1540 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1840 0 0 {name=M40 L=0.5 W=10 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1810 0 1 {name=l1001 lab=VOUT}
+C {devices/lab_pin.sym} -20 1840 0 0 {name=l1002 lab=g}
+C {devices/lab_pin.sym} 20 1870 0 1 {name=l1003 lab=fe}
+C {devices/lab_pin.sym} 20 1840 0 1 {name=l1004 lab=VOUT}
+T {M40: M5 sense, 1/8: carries I/16 while the replica holds x, none on its floor} -60 1885 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 1840 0 0 {name=M41 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1810 0 1 {name=l1005 lab=fe}
+C {devices/lab_pin.sym} 300 1840 0 0 {name=l1006 lab=fe}
+C {devices/lab_pin.sym} 340 1870 0 1 {name=l1007 lab=GND}
+C {devices/lab_pin.sym} 340 1840 0 1 {name=l1008 lab=GND}
+T {M41: sense mirror input} 260 1885 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 1840 0 0 {name=M42 L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1810 0 1 {name=l1009 lab=fl}
+C {devices/lab_pin.sym} 620 1840 0 0 {name=l1010 lab=fe}
+C {devices/lab_pin.sym} 660 1870 0 1 {name=l1011 lab=GND}
+C {devices/lab_pin.sym} 660 1840 0 1 {name=l1012 lab=GND}
+T {M42: I/4 down against M43's I/8 up: fl low while M5 conducts} 580 1885 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 1840 0 0 {name=M43 L=4 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1810 0 1 {name=l1013 lab=VIN}
+C {devices/lab_pin.sym} 940 1840 0 0 {name=l1014 lab=pm}
+C {devices/lab_pin.sym} 980 1870 0 1 {name=l1015 lab=fl}
+C {devices/lab_pin.sym} 980 1840 0 1 {name=l1016 lab=VIN}
+T {M43: floor flag pull-up, I/8 from the ramp mirror} 900 1885 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 1840 0 0 {name=M44 L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1810 0 1 {name=l1017 lab=fw}
+C {devices/lab_pin.sym} 1260 1840 0 0 {name=l1018 lab=fl}
+C {devices/lab_pin.sym} 1300 1870 0 1 {name=l1019 lab=nm}
+C {devices/lab_pin.sym} 1300 1840 0 1 {name=l1020 lab=GND}
+T {M44: R5 into the mirror input while the replica is on its floor; on nm, not x, for its gate drive at VIN 2.3 V, ss, -20 C} 1220 1885 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1840 0 0 {name=M45 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1810 0 1 {name=l1021 lab=fl}
+C {devices/lab_pin.sym} 1580 1840 0 0 {name=l1022 lab=enb}
+C {devices/lab_pin.sym} 1620 1870 0 1 {name=l1023 lab=GND}
+C {devices/lab_pin.sym} 1620 1840 0 1 {name=l1024 lab=GND}
+T {M45: floor flag low while en is low} 1540 1885 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R5 W=0.69 L=180 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2050 0 1 {name=l1025 lab=rt}
+C {devices/lab_pin.sym} 0 2110 0 1 {name=l1026 lab=fw}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l1027 lab=GND}
+T {R5: 0.83 R1 into the mirror while VOUT is under the replica's reach (x held near 1 V): the ramp current stays at least VIN/R1, its VOUT = 0 value, down to VIN 2.3 V at ss, -20 C} -60 2125 0 0 0.15 0.15 {}
