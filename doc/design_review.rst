@@ -4,8 +4,9 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and
-G1 from a check of the power stage's gate voltages. Statuses are from `.ci/run` on a clean clone of commit af1ce5a
-(2026-12-24), and G1's from the one on commit 15a107a (2026-12-25), whose figures are in doc/corners.md;
+G1 and S1 from checks of the power stage's gate voltages and of the start-up's packets. Statuses are from `.ci/run`
+on a clean clone of commit af1ce5a (2026-12-24), G1's from the one on commit 15a107a (2026-12-25), whose figures
+are in doc/corners.md, and S1's from `signoff sim` of the startup bench on commit fed4ea5;
 `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
 
 .. list-table::
@@ -173,3 +174,9 @@ G1 from a check of the power stage's gate voltages. Statuses are from `.ci/run` 
      - Gate-grounded NMOS clamp on SW; junction clamps on the HS latch nodes.
      - device_gate_rating
      - met: 5.30 V at worst (ss_cold, 4.5 V; XMhold)
+   * - S1
+     - Cold-start packets peaked at 132-260 mA: the replica held x near 1 V below that VOUT.
+     - margin
+     - R5 joins the ramp current while M5 carries none.
+     - startup_packet_peak
+     - tt, ff_hot met; ss_cold 132.7 mA from R1 x C1 (pending)

@@ -12,7 +12,9 @@ cold-starts from VIN alone, with an on-chip bootstrapped NMOS high side.
   1.0 uV.s: a current (VIN - VOUT)/R1 into a MIM capacitor, started when SW is sensed high and ended by a
   comparator against VREF, so only R1 x C1 sets K. Every packet then carries about the same peak current from 2.5
   to 4.5 V (row packet_peak, figures under Results), so ripple and efficiency hold across the storage capacitor's
-  range with no current sensor in the power path.
+  range with no current sensor in the power path. Below about 1 V of VOUT, where the replica that holds R1's lower
+  end at VOUT runs out of headroom, a second resistor joins the ramp current, so the first packets of a cold start
+  stay near 100 mA (row startup_packet_peak).
 - **Packet-only power for the fast blocks.** The one-shot and the zero-current comparator draw current only inside
   a packet (enabled with it, each with a local fast bias); in idle only the bias, the comparator, the divider and
   the receivers draw, whatever the load.
@@ -72,7 +74,11 @@ what failed (the six rows of the model, the trim logic's own benches and its flo
 | restart_after_collapse (project row) | 1.773-1.827 V | 1.8013 | 1.8062 | 1.8047 |
 
 At start-up the VIN pin peaks at 132-214 mA (row vin_pin_startup): the power stage reads the HS gate itself, so
-no precharge can overlap an HS that is on (doc/design-notes.md). The leaf benches at
+no precharge can overlap an HS that is on (doc/design-notes.md). The inductor and switches must carry 133 mA at
+start-up: row startup_packet_peak (a project row, 125 mA, the top of packet_peak's window) gives 111.2 / 132.7 /
+90.4 mA at tt / ss_cold / ff_hot, VIN 3.3 V (`signoff sim` of the startup bench on commit fed4ea5), and stands in
+signoff/pending for ss_cold, where R1 x C1 is at the top of its corner span and each packet that starts from 0 A
+rises by about 126 mA. The leaf benches at
 the corner crossings are in doc/crossings.md; four leaf budgets missed there, none of them a row of the
 specification, are listed in signoff/pending with three attempts each.
 

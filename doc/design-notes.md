@@ -397,12 +397,31 @@ that VOUT returns to its set point (row restart_after_collapse).
 **A 424 mA peak into the VIN pin at start-up.** In the startup bench at tt the VIN pin drew 424 mA for a moment,
 3.4 us after `armed` rose, against a 163 mA inductor peak. It came from the precharge retriggers (see the
 precharge note below): after that fix the VIN pin's peak equals the inductor's, 185 mA at tt, 236 mA at ss_cold and
-144 mA at ff_hot (startup bench, CI run on commit c511380). The inductor peaks that high only in the first
-packets from an empty output, where VOUT is low and each packet starts before the last one's current has ended.
+144 mA at ff_hot (startup bench, CI run on commit c511380). The inductor peaked that high only in the first
+packets from an empty output (next note).
 
-**The first packets at start-up peak high.** The first packet at VIN 2.1 V peaks at 165 mA (on-time 900 ns
-against K/(VIN - VOUT) = 476 ns), the next ones 150 down to 109 mA: the one-shot's local bias is not settled in
-the first packets after `ready`. Start-up still meets its rows at tt (settle 0.009%, peak 1.8125 V).
+**oneshot: the first packets of a cold start peaked at 136-260 mA.** From an empty output the first packet ran
+1.6-2.4 times K/(VIN - VOUT) (823 ns at tt, VIN 2.39 V, VOUT 0 V); the inductor peaked at 173.6 / 213.3 / 132.4 mA
+at tt / ss_cold / ff_hot (startup bench, CI run on commit 15a107a) and 260 mA at ss_cold, 2.5 V. Cause: the replica
+holds x at VOUT only while VOUT is above M5's source-gate voltage (about 1 V); below it g sits at ground, x stays
+near 1 V and the ramp current (VIN - x)/R1 falls short of (VIN - VOUT)/R1. Fix: while M5 carries no current (M40
+senses it against a pull-up from the ramp mirror, flag fl), M44 puts R5 (0.83 R1) from VIN into the mirror input,
+so the ramp current stays at least VIN/R1, its VOUT = 0 value, down to VIN 2.3 V at ss, -20 C; the flag falls as
+the replica takes over near VOUT 1 V, and R5 carries nothing in regulation or idle. Attempts: (1) R5 (L 260)
+switched onto x by a W 2 NMOS, which starved at ss, -20 C, VIN 2.35 V (1.2 V of gate drive above x): 119 / 150 /
+111 mA at 3.3 V and 176 mA at ss_cold, 2.5 V (by hand, first 200 us); (2) R5 of L 275 into the mirror input, a W 4
+switch: 113 / 132.7 / 92.4 mA (by hand, first 200 us), the first packet at ss_cold still 613 ns at VIN 2.42 V; (3) R5 of L 180:
+111.2 / 132.7 / 90.4 mA (`signoff sim` of the startup bench, commit fed4ea5), 115.7 mA in the first packets at
+ss_cold, 2.5 V (by hand). At ss_cold the peak now comes on the law itself, at VOUT 1.1-1.3 V (678 ns at VIN 3.29 V,
+VOUT 1.13 V): K = 2 R1 C1 VREF is at the top of its corner span there, and a packet from 0 A rises by 126 mA even
+at VOUT 1.78 V (regulation reads 111 mA, as each packet starts from -15 mA after its precharge), so
+startup_packet_peak stays in signoff/pending at ss_cold, with the R1 x C1 spread listed under the crossings. The
+smaller first packets slow the start-up: the POR at 330 / 309 / 363 us against 245 / 230 / 277 us, settling
+0.023 / 0.142 / 0.098% at 400 us. The same commit, `signoff sim`: regulate meets every row at the nine corner and
+VIN points (packet_peak 0.23-0.46 mA and ripple up to 0.32 mV above the CI run on commit 15a107a), oneshot_first
+0.65-2.05%, the replica loop's margin 31.3 / 27.8 / 32.9 dB. The one-shot's leaf by hand: a first peak at VOUT
+0.5 V of 91 mA at tt against 187, and 110 mA at the ff_rc_high crossing against 223 (limit 200; doc/crossings.md
+was not regenerated), where its on-time is still 25-39% over its target.
 
 **The VOUT detector cleared `armed` it had just set (trimmed, VIN 4.5 V, tt, one mismatch sample at code 22).**
 The trimmed bench regulated at 1.716 V. Cause: the detector's trip follows the code (it shares the divider): 1.65 V
