@@ -5,9 +5,8 @@ Every case that a review of the plan or of a landing found, in one table: the fa
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and
 G1 and S1 from checks of the power stage's gate voltages and of the start-up's packets. Statuses are from `.ci/run`
-on a clean clone of commit af1ce5a (2026-12-24), G1's from the one on commit 15a107a (2026-12-25), whose figures
-are in doc/corners.md, and S1's from `signoff sim` of the startup bench on commit fed4ea5;
-`signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
+on a clean clone of commit af1ce5a (2026-12-24), G1's and S1's from the one on commit f0363c6 (2026-12-25),
+whose figures are in doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
 
 .. list-table::
    :header-rows: 1

@@ -49,38 +49,39 @@ review's findings and where they stand are in doc/design_review.rst.
 
 ## Results
 
-Figures from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit 15a107a (2026-12-25,
-46 min 03 s for the whole of `.ci/run`). The comparator, divider and bias run from their extracted netlists
+Figures from `signoff run signoff/celhys.toml` in `.ci/run` on a clean clone of commit f0363c6 (2026-12-25,
+59 min 13 s for the whole of `.ci/run`). The comparator, divider and bias run from their extracted netlists
 (capacitance only); the one-shot, ZCD, power stage and sequencer from their schematics, with spice/celhys.spice's
 estimated metal and wire loads. Every value of that run is in doc/corners.md, generated from its spec/values.csv by
-benches/record.py. The run ended SIGNOFF OPEN: every row that has a circuit is met at every corner and sample, and
-what failed (the six rows of the model, the trim logic's own benches and its flow) is in signoff/pending.
+benches/record.py. The run ended SIGNOFF OPEN: what failed is in signoff/pending: the six rows of the model, the
+trim logic's own benches and its flow, which are not built yet, and startup_packet_peak at ss_cold; every other
+row is met at every corner and sample.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8050 | 1.8050 | 1.8034 |
-| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7998-1.8020 | 1.7972-1.8076 | 1.7978-1.7983 |
-| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7915-1.8044 | 1.7929-1.8110 | 1.7938-1.8000 |
-| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 21.9 | 31.4 | 19.2 |
-| efficiency, 1 mA, 3.3 V | >= 75% | 90.8 | 90.1 | 91.6 |
+| function_typ / function: mean VOUT, 1 mA, 3.3 V | 1.773-1.827 V | 1.8049 | 1.8050 | 1.8034 |
+| vout_trimmed, 1 mA, 2.5 and 4.5 V, nominal sample | 1.773-1.827 V | 1.7998-1.8021 | 1.7972-1.8078 | 1.7980-1.7986 |
+| vout_trimmed_mismatch, five samples | 1.773-1.827 V | 1.7914-1.8045 | 1.7919-1.8111 | 1.7938-1.8005 |
+| ripple, 1 mA, 2.5 and 4.5 V | <= 50 mV | 22.1 | 31.8 | 19.3 |
+| efficiency, 1 mA, 3.3 V | >= 75% | 90.8 | 90.1 | 91.5 |
 | quiescent, 3.3 V, VOUT 1.85 V | <= 4 uA | 2.52 | - | - |
-| dip, 0.1 to 5 mA | <= 80 mV | 9.8 | 11.1 | 17.0 |
-| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.20% / 1.821 V | 0.024% / 1.827 V | 0.057% / 1.814 V |
+| dip, 0.1 to 5 mA | <= 80 mV | 9.9 | 11.6 | 17.1 |
+| startup_settle / startup_peak | <= 1.5% / <= 1.89 V | 0.023% / 1.819 V | 0.142% / 1.822 V | 0.098% / 1.813 V |
 | boot_node_rating (BOOT) | <= 10.5 V | 9.69 | 9.79 | 9.53 |
 | device_gate_rating, largest gate to source in the power stage, 2.5 and 4.5 V | <= 5.5 V | 5.25 | 5.30 | 5.15 |
 | trim_error / trim_decisions (nominal sample) | <= 1 code / <= 6 | 1 / 5 | 0 / 5 | 1 / 5 |
-| packet_peak (project row) | 75-125 mA | 93-106 | 107-111 | 76-86 |
-| vin_pin_startup (project row), VIN-pin peak at start-up | <= 300 mA | 175 | 214 | 132 |
-| restart_after_collapse (project row) | 1.773-1.827 V | 1.8013 | 1.8062 | 1.8047 |
+| packet_peak (project row) | 75-125 mA | 93-106 | 107-111 | 77-86 |
+| vin_pin_startup (project row), VIN-pin peak at start-up | <= 300 mA | 122 | 135 | 95 |
+| startup_packet_peak (project row), inductor peak at start-up, 3.3 V | <= 125 mA | 111.2 | 132.7 (missed) | 90.4 |
+| restart_after_collapse (project row) | 1.773-1.827 V | 1.8015 | 1.8064 | 1.8051 |
 
-At start-up the VIN pin peaks at 132-214 mA (row vin_pin_startup): the power stage reads the HS gate itself, so
-no precharge can overlap an HS that is on (doc/design-notes.md). The inductor and switches must carry 133 mA at
-start-up: row startup_packet_peak (a project row, 125 mA, the top of packet_peak's window) gives 111.2 / 132.7 /
-90.4 mA at tt / ss_cold / ff_hot, VIN 3.3 V (`signoff sim` of the startup bench on commit fed4ea5), and stands in
-signoff/pending for ss_cold, where R1 x C1 is at the top of its corner span and each packet that starts from 0 A
-rises by about 126 mA. The leaf benches at
-the corner crossings are in doc/crossings.md; four leaf budgets missed there, none of them a row of the
-specification, are listed in signoff/pending with three attempts each.
+At start-up the VIN pin peaks at 95-135 mA (row vin_pin_startup): the power stage reads the HS gate itself, so no
+precharge can overlap an HS that is on (doc/design-notes.md). The inductor and switches must carry 133 mA at
+start-up: row startup_packet_peak (a project row, 125 mA, the top of packet_peak's window) stands in
+signoff/pending for ss_cold, where R1 x C1 is at the top of its corner span, so that a packet starting from 0 A
+rises above 125 mA; in regulation each packet starts from the precharge's negative current and peaks at 111 mA
+there (row packet_peak). The leaf benches at the corner crossings are in doc/crossings.md; four leaf budgets
+missed there, none of them a row of the specification, are listed in signoff/pending with three attempts each.
 
 ## Drawn blocks
 

@@ -410,10 +410,10 @@ so the ramp current stays at least VIN/R1, its VOUT = 0 value, down to VIN 2.3 V
 the replica takes over near VOUT 1 V, and R5 carries nothing in regulation or idle. Attempts: (1) R5 (L 260)
 switched onto x by a W 2 NMOS, which starved at ss, -20 C, VIN 2.35 V (1.2 V of gate drive above x): 119 / 150 /
 111 mA at 3.3 V and 176 mA at ss_cold, 2.5 V (by hand, first 200 us); (2) R5 of L 275 into the mirror input, a W 4
-switch: 113 / 132.7 / 92.4 mA (by hand, first 200 us), the first packet at ss_cold still 613 ns at VIN 2.42 V; (3) R5 of L 180:
-111.2 / 132.7 / 90.4 mA (`signoff sim` of the startup bench, commit fed4ea5), 115.7 mA in the first packets at
-ss_cold, 2.5 V (by hand). At ss_cold the peak now comes on the law itself, at VOUT 1.1-1.3 V (678 ns at VIN 3.29 V,
-VOUT 1.13 V): K = 2 R1 C1 VREF is at the top of its corner span there, and a packet from 0 A rises by 126 mA even
+switch: 113 / 132.7 / 92.4 mA (by hand, first 200 us), the first packet at ss_cold still 613 ns at VIN 2.42 V;
+(3) R5 of L 180: 111.2 / 132.7 / 90.4 mA (`signoff sim` of the startup bench, commit fed4ea5, and the CI run on
+commit f0363c6), 115.7 mA in the first packets at ss_cold, 2.5 V (by hand). At ss_cold the peak now comes on the
+law itself, at VOUT 1.1-1.3 V (678 ns at VIN 3.29 V, VOUT 1.13 V): K = 2 R1 C1 VREF is at the top of its corner span there, and a packet from 0 A rises by 126 mA even
 at VOUT 1.78 V (regulation reads 111 mA, as each packet starts from -15 mA after its precharge), so
 startup_packet_peak stays in signoff/pending at ss_cold, with the R1 x C1 spread listed under the crossings. The
 smaller first packets slow the start-up: the POR at 330 / 309 / 363 us against 245 / 230 / 277 us, settling
@@ -676,7 +676,8 @@ an otherwise idle machine. Both ended SIGNOFF FAIL on cases described below (R1 
 and a late step). With those mended, on commit af1ce5a it took 54 min 24 s on an otherwise idle machine and ended
 SIGNOFF OPEN with only the six rows of the parts not built yet open. On commit 15a107a (the power stage's SW and latch
 clamps, and the regulate deck writing 78 more vectors) it took 46 min 03 s, with one other simulation, niced, on
-the machine for its first 13 minutes, and ended the same way.
+the machine for its first 13 minutes, and ended the same way. On commit f0363c6 (the one-shot's R5) it took 59 min
+13 s on an otherwise idle machine and ended SIGNOFF OPEN with startup_packet_peak at ss_cold open beside those six.
 
 **A packet loop that locked up after a precharge (trimmed, tt, VIN 2.5 V, mismatch sample 5).** The CI run on
 commit e8ff39b stopped this run at 45 minutes. Rerun with signoff's ngspice start-up file, at 269.13 us a
