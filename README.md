@@ -75,6 +75,9 @@ row is met at every corner and sample.
 | startup_packet_peak (project row), inductor peak at start-up, 3.3 V | <= 125 mA | 111.2 | 132.7 (missed) | 90.4 |
 | restart_after_collapse (project row) | 1.773-1.827 V | 1.8015 | 1.8064 | 1.8051 |
 
+trim_error counts codes from the one whose falling trip in test mode is nearest the forced 1.800 V; the regulated
+mean is held by vout_trimmed.
+
 At start-up the VIN pin peaks at 95-135 mA (row vin_pin_startup): the power stage reads the HS gate itself, so no
 precharge can overlap an HS that is on (doc/design-notes.md). The inductor and switches must carry 133 mA at
 start-up: row startup_packet_peak (a project row, 125 mA, the top of packet_peak's window) stands in
@@ -105,6 +108,10 @@ More targets: `make trim CORNER=ss TEMP=-20 SEED=3` (the production trim on tran
 an unknown corner fails and lists the corners), `make corners` (every bench at every corner), `make mc` (the trim
 on five fixed mismatch seeds at each corner), `make blocks` (each leaf's own bench at tt), `make layout` (the drawn
 comparator, divider and bias: GDS into build/layout, their pictures into doc/).
+
+The figures under Results hold with the storage capacitor (10 uF with 0.1 Ohm ESR, fed through 1 Ohm) straight at
+the VIN pin, as every bench of the whole circuit has it. The macro has no decoupling of its own on VIN, so any
+series inductance between the storage capacitor and the pin needs a decoupling capacitor at the pin.
 
 Tools: ngspice 45 (with XSPICE and d_cosim), xschem, Magic, Icarus Verilog (iverilog, and ivlng for d_cosim),
 Python 3 with numpy, KLayout's Python module (for `make layout`'s pictures, through $PYTHON_EXE), GNU make, and `signoff`, the sign-off command installed on the design machine (`signoff help`). The
