@@ -174,7 +174,7 @@ whose figures are in doc/corners.md; `signoff sim signoff/celhys.toml BENCH --co
      - device_gate_rating
      - met: 5.30 V at worst (ss_cold, 4.5 V; XMhold)
    * - S1
-     - Cold-start packets peaked at 132-260 mA: the replica held x near 1 V below that VOUT.
+     - Cold-start packets peaked at 132-260 mA: below VOUT 1 V the replica left x near 1 V.
      - margin
      - R5 joins the ramp current while M5 carries none.
      - startup_packet_peak
