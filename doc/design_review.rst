@@ -4,9 +4,10 @@ Celhys design review
 Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
 the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
 plan, C1-C4 from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and
-G1 and S1 from checks of the power stage's gate voltages and of the start-up's packets. Statuses are from `.ci/run`
-on a clean clone of commit af1ce5a (2026-12-24), G1's and S1's from the one on commit f0363c6 (2026-12-25),
-whose figures are in doc/corners.md; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
+Q1-Q5 from the review of the phase-2 landing, and G1 from a check of the power stage's gate voltages. Statuses
+are from `.ci/run` on a clean clone of commit af1ce5a (2026-12-24), G1's, Q3's and Q5's from the one on commit
+f0363c6 (2026-12-25), whose figures are in doc/corners.md, Q1's and Q2's from the design notes, and Q4's from its
+two commands run by hand on a fresh clone of commit c4dfe3f; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +174,31 @@ whose figures are in doc/corners.md; `signoff sim signoff/celhys.toml BENCH --co
      - Gate-grounded NMOS clamp on SW; junction clamps on the HS latch nodes.
      - device_gate_rating
      - met: 5.30 V at worst (ss_cold, 4.5 V; XMhold)
-   * - S1
+   * - Q1
+     - The one-shot resets C2 and d only in the 2.3-4.5 ns enable gap between back-to-back packets.
+     - serious
+     - None yet.
+     - the one-shot leaf bench's reset_ns (1.7-2.2 ns at the crossings); no row on a back-to-back pair
+     - open: not repaired
+   * - Q2
+     - Latches change state inside one time step, and CI's figures include those events.
+     - serious
+     - None yet beyond the charge tolerances listed under solver_latch_flips.
+     - solver_latch_flips (signoff/pending)
+     - open: not every switching deck has a tighter run recorded at every corner
+   * - Q3
+     - The trim search returns the floor code, not the nearest.
+     - margin
+     - None yet.
+     - trim_error
+     - open: met with no margin, 1 / 0 / 1 code at tt / ss_cold / ff_hot
+   * - Q4
+     - ``make sim-typ`` and ``make trim CORNER=ss TEMP=-20 SEED=3`` fail as a fresh clone's first command.
+     - margin
+     - None yet.
+     - none: ``.ci/run`` runs ``make test`` only
+     - open: sim-typ finds no build/layout/bias.mag; iverilog takes TEMP=-20 for its temporary folder
+   * - Q5
      - Cold-start packets peaked at 132-260 mA: below VOUT 1 V the replica left x near 1 V.
      - margin
      - R5 joins the ramp current while M5 carries none.
