@@ -185,7 +185,7 @@ two commands run by hand on a fresh clone of commit c4dfe3f; `signoff sim signof
      - serious
      - None yet beyond the charge tolerances listed under solver_latch_flips.
      - solver_latch_flips (signoff/pending)
-     - open: not every switching deck has a tighter run recorded at every corner
+     - open: not every switching deck has a tighter run recorded at every corner; regulate at tt, 3.3 and 4.5 V, counts whole packets only at chgtol 1e-16 (design notes)
    * - Q3
      - The trim search returns the floor code, not the nearest.
      - margin

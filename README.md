@@ -78,6 +78,10 @@ row is met at every corner and sample.
 trim_error counts codes from the one whose falling trip in test mode is nearest the forced 1.800 V; the regulated
 mean is held by vout_trimmed.
 
+The regulate run at tt, 3.3 V in that CI run carries a solver latch event (solver_latch_flips in signoff/pending):
+1.33 packets a crossing. With chgtol 1e-16 and 20 ns steps (by hand, commit c4dfe3f) it counts one packet a
+crossing, with mean VOUT 1.8016 V and efficiency 91.0%.
+
 At start-up the VIN pin peaks at 95-135 mA (row vin_pin_startup): the power stage reads the HS gate itself, so no
 precharge can overlap an HS that is on (doc/design-notes.md). The inductor and switches must carry 133 mA at
 start-up: row startup_packet_peak (a project row, 125 mA, the top of packet_peak's window) stands in

@@ -767,6 +767,14 @@ settling error of 0.027% against 0.009%, a peak of 1.8165 against 1.8152 V, il_m
 -10.7 mA. The two decks keep the default
 charge tolerance, because the tighter runs moved no figure by more than the trtol scatter above and cost a third
 to two thirds more time. Listed in signoff/pending.
+In the CI run on commit c4dfe3f the regulate deck at tt counted 1.33 and 2.67 packets a crossing at 3.3 and
+4.5 V. Read as a waveform at 4.5 V (the same deck by hand with the one-shot's nodes saved): at 279.82 us hs_on fell
+and rose again within 0.7 ns with ton low, the HS stayed off and SW rang until the clamp ended the packet 1.85 us
+later, and two more packets followed in that crossing. The same decks with chgtol 1e-16 and 20 ns steps (by hand)
+count 1 and 2 packets and one precharge a crossing: mean VOUT 1.8016 / 1.8047 V against 1.8049 / 1.8039 V, ripple
+11.7 / 18.2 mV against 24.6 / 18.2 mV, efficiency 91.0 / 89.9% against 90.8 / 86.0%, every limit met either way.
+In the runs by hand at tt, 2.5 and 4.5 V, fl stays under 0.45 V, and R5 carries only its own charging current at
+the enable edges: rt - fw is under 8 mV from 30 to 300 ns after each of the first three (read there).
 
 **Step control against run time.** The regulate deck at tt, 3.3 V, code 16, run by hand with seven other runs
 on the machine (ngspice 45, one thread each; commit 2fe8fd4's cells), against tighter settings:
