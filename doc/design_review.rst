@@ -1,13 +1,14 @@
 Celhys design review
 ====================
 
-Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what
-the design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the
-plan, C1-C4 from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and
-Q1-Q5 from the review of the phase-2 landing, and G1 from a check of the power stage's gate voltages. Statuses
-are from `.ci/run` on a clean clone of commit af1ce5a (2026-12-24), G1's, Q3's and Q5's from the one on commit
-f0363c6 (2026-12-25), whose figures are in doc/corners.md, Q1's and Q2's from the design notes, and Q4's from its
-two commands run by hand on a fresh clone of commit c4dfe3f; `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
+Every case that a review of the plan or of a landing found, in one table: the failing case, its severity, what the
+design does about it, the run or test that covers it, and its status. R1-R9 come from the review of the plan, C1-C4
+from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and Q1-Q5 from the
+review of the phase-2 landing, G1 from a check of the power stage's gate voltages, and D1 from a reading of the
+README. Statuses are from `.ci/run` on a clean clone of commit af1ce5a (2026-12-24), G1's, Q3's and Q5's from the
+one on commit f0363c6 (2026-12-25), whose figures are in doc/corners.md, Q1's and Q2's from the design notes, and
+Q4's from its two commands run by hand on a fresh clone of commit c4dfe3f, and D1's from the README;
+`signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +205,9 @@ two commands run by hand on a fresh clone of commit c4dfe3f; `signoff sim signof
      - R5 joins the ramp current while M5 carries none.
      - startup_packet_peak
      - tt, ff_hot met; ss_cold 132.7 mA from R1 x C1 (pending)
+   * - D1
+     - README: no load named for start-up figures; cold-start packets said to stay near 100 mA.
+     - margin
+     - README states the bench's load and that packets below 1 V of VOUT are smaller.
+     - startup_settle, startup_packet_peak
+     - done; an ideal sink meets ff_hot

@@ -14,7 +14,8 @@ cold-starts from VIN alone, with an on-chip bootstrapped NMOS high side.
   to 4.5 V (row packet_peak, figures under Results), so ripple and efficiency hold across the storage capacitor's
   range with no current sensor in the power path. Below about 1 V of VOUT, where the replica that holds R1's lower
   end at VOUT runs out of headroom, a second resistor joins the ramp current, so the first packets of a cold start
-  stay near 100 mA (row startup_packet_peak).
+  no longer run long (row startup_packet_peak); until the replica takes over near 1 V of VOUT the packets are
+  smaller than in regulation, which lengthens the start-up.
 - **Packet-only power for the fast blocks.** The one-shot and the zero-current comparator draw current only inside
   a packet (enabled with it, each with a local fast bias); in idle only the bias, the comparator, the divider and
   the receivers draw, whatever the load.
@@ -77,6 +78,14 @@ row is met at every corner and sample.
 
 trim_error counts codes from the one whose falling trip in test mode is nearest the forced 1.800 V; the regulated
 mean is held by vout_trimmed.
+
+The start-up figures (startup_settle, startup_peak and the start-up project rows) hold with the storage capacitor at
+the VIN pin and 1 mA drawn by a sink with 100 mV of headroom: the full 1 mA above 0.1 V of VOUT, falling to none at
+0 V. A sink that keeps drawing its 1 mA at 0 V and below (an ideal current source) pulls VOUT to -16 mV before
+the first packet and delays the start-up, but less than the row's margin: at ff_hot VOUT enters its 1.5% band at
+386.9 us against 385.5 us, and startup_settle reads 0.31% against 0.098% (`signoff sim` of the startup bench with
+that sink in place of its own, by hand on commit 0e03b66; the band times read from the waveforms). No other load
+was run at start-up.
 
 The regulate run at tt, 3.3 V in that CI run carries a solver latch event (solver_latch_flips in signoff/pending):
 1.33 packets a crossing. With chgtol 1e-16 and 20 ns steps (by hand, commit c4dfe3f) it counts one packet a
