@@ -6,7 +6,7 @@ design does about it, the run or test that covers it, and its status. R1-R9 come
 from the second reading of the plan, P1-P9 from the review of the first landing on transistors, and Q1-Q5 from the
 review of the phase-2 landing, G1 from a check of the power stage's gate voltages, and D1 from a reading of the
 README. Statuses are from `.ci/run` on a clean clone of commit af1ce5a (2026-12-24), G1's, Q3's and Q5's from the
-one on commit f0363c6 (2026-12-25), whose figures are in doc/corners.md, Q1's and Q2's from the design notes, and
+one on commit f0363c6 (2026-12-25), whose figures are in doc/corners.md, Q1's and Q2's from the design notes,
 Q4's from its two commands run by hand on a fresh clone of commit c4dfe3f, and D1's from the README;
 `signoff sim signoff/celhys.toml BENCH --corner CORNER` runs one bench at one corner.
 

@@ -79,13 +79,12 @@ row is met at every corner and sample.
 trim_error counts codes from the one whose falling trip in test mode is nearest the forced 1.800 V; the regulated
 mean is held by vout_trimmed.
 
-The start-up figures (startup_settle, startup_peak and the start-up project rows) hold with the storage capacitor at
-the VIN pin and 1 mA drawn by a sink with 100 mV of headroom: the full 1 mA above 0.1 V of VOUT, falling to none at
-0 V. A sink that keeps drawing its 1 mA at 0 V and below (an ideal current source) pulls VOUT to -16 mV before
-the first packet and delays the start-up, but less than the row's margin: at ff_hot VOUT enters its 1.5% band at
-386.9 us against 385.5 us, and startup_settle reads 0.31% against 0.098% (`signoff sim` of the startup bench with
-that sink in place of its own, by hand on commit 0e03b66; the band times read from the waveforms). No other load
-was run at start-up.
+The start-up figures (startup_settle, startup_peak and the start-up project rows) hold with 1 mA drawn by a sink
+with 100 mV of headroom: the full 1 mA above 0.1 V of VOUT, falling to none at 0 V. A sink that keeps drawing its 1
+mA at 0 V and below (an ideal current source) pulls VOUT to -16 mV before the first packet and delays the start-up,
+but by less than the row's margin: at ff_hot VOUT enters its 1.5% band at 386.9 us against 385.5 us, and
+startup_settle reads 0.31% against 0.098% (`signoff sim` of the startup bench with that sink in place of its own,
+by hand on commit 0e03b66; the band times read from the waveforms). No other load was run at start-up.
 
 The regulate run at tt, 3.3 V in that CI run carries a solver latch event (solver_latch_flips in signoff/pending):
 1.33 packets a crossing. With chgtol 1e-16 and 20 ns steps (by hand, commit c4dfe3f) it counts one packet a
